@@ -1,0 +1,3 @@
+* comparator
+.subckt comparator INP INN CLK OUTP OUTN VDD VSS
+.ends comparator

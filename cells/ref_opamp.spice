@@ -1,0 +1,3 @@
+* ref_opamp
+.subckt ref_opamp INP INN OUT IBIAS PDH VDDA VSS
+.ends ref_opamp
