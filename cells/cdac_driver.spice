@@ -1,3 +1,71 @@
 * cdac_driver
-.subckt cdac_driver SW9 SW8 SW7 SW6 SW5 SW4 SW3 SW2 SW1 B9 B8 B7 B6 B5 B4 B3 B2 B1 VREF1 VREF2 VREF3 VREF4 VDD VDDA VSS
+.subckt cdac_driver SW9 SW8 SW7 SW6 SW5 SW4 SW3 SW2 SW1 B9 B8 B7 B6 B5 B4 B3 B2 B1
++ VREF1 VREF2 VREF3 VREF4 VDD VDDA VSS
+
+* groups on VREF1, widths scale with the group's 32 to 1 units so every group has one time constant
+xg9 SW9 B9 VREF1 VDD VDDA VSS cdac_driver_full wref=9.6u wpd=3.2u
+xg8 SW8 B8 VREF1 VDD VDDA VSS cdac_driver_full wref=4.8u wpd=1.6u
+xg7 SW7 B7 VREF1 VDD VDDA VSS cdac_driver_full wref=2.4u wpd=0.8u
+xg6 SW6 B6 VREF1 VDD VDDA VSS cdac_driver_full wref=1.2u wpd=0.4u
+xg5 SW5 B5 VREF1 VDD VDDA VSS cdac_driver_full wref=0.6u wpd=0.2u
+xg4 SW4 B4 VREF1 VDD VDDA VSS cdac_driver_full wref=0.3u wpd=0.15u
+
+* one unit each on the divider taps
+xg3 SW3 B3 VREF2 VDD VSS cdac_driver_tap
+xg2 SW2 B2 VREF3 VDD VSS cdac_driver_tap
+xg1 SW1 B1 VREF4 VDD VSS cdac_driver_tap
 .ends cdac_driver
+
+.subckt cdac_driver_full SW B VREF VDD VDDA VSS wref=0.3u wpd=0.15u
+
+* switch gate from the level shifter's fast-falling side, so SW rising opens the switch first
+xls SW lsout gate VDD VDDA VSS level_shifter
+
+* reference switch: hv because its gate must swing to VDDA for overdrive over 0.6 V at ss_cold,
+* 0.3 um a unit for tau 0.3 ns with the follower, L 0.6 um because the gate sees all of VDDA
+xmref B gate VREF VSS sg13_hv_nmos w={wref} l=0.6u as={wref*0.34u} ad={wref*0.34u} ps={2*wref+0.68u} pd={2*wref+0.68u}
+
+* break before make: node ready rises only once the switch gate has fallen
+xmdet ready gate VSS VSS sg13_hv_nmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmpr ready swb VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xmnr ready swb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmpi swb SW VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xmni swb SW VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+
+* pull-down drive, two inverters
+xmp1 readyb ready VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xmn1 readyb ready VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmp2 pull readyb VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.4p ad=0.4p ps=3.1u pd=3.1u
+xmn2 pull readyb VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+
+* pull-down to VSS, 0.1 um a unit for tau 0.3 ns at 1.08 V
+xmpd B pull VSS VSS sg13_lv_nmos w={wpd} l=0.13u as={wpd*0.34u} ad={wpd*0.34u} ps={2*wpd+0.68u} pd={2*wpd+0.68u}
+
+* wiring
+xcwg gate VSS cparasitic c=3f
+xcwp pull VSS cparasitic c=2f
+.ends cdac_driver_full
+
+.subckt cdac_driver_tap SW B VREF VDD VSS
+
+* non-overlapping pair of nor gates: refon and pull are never high together
+xnor1 refon SW pull VDD VSS cdac_driver_nor
+xnor2 pull swb refon VDD VSS cdac_driver_nor
+xmpi swb SW VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xmni swb SW VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+
+* tap switch: lv nmos, 0.5 um for a few kohm at 0.3 V source and 1.08 V gate
+xmref B refon VREF VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xmpd B pull VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+.ends cdac_driver_tap
+
+.subckt cdac_driver_nor Y A B VDD VSS
+xmpa mid A VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xmpb Y B mid VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xmna Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmnb Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+.ends cdac_driver_nor
+
+* held in power-down (every SW low): in each full group gate by the shifter's xmp1, lsout by its xmn2,
+* ready by xmnr, readyb by xmp1, pull by xmn2, swb by xmpi; in each tap group refon by xnor1's
+* pull-up pair, pull by xnor2's xmna, swb by xmpi; B by xmref from a reference clamped to VSS

@@ -1,0 +1,61 @@
+sar_adc power at 5 MS/s with the gate-level logic
+
+.include build/logic/stdcells.spice
+.include build/logic/sar_logic_gates.spice
+.include cells/ref_buffer.spice
+.include cells/sar_adc.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vdda vdda 0 {vdda}
+
+* clocks with 100 ps edges from 50 ohm, CLKS rising with a falling CLKB edge
+vclkb clkb_source 0 pulse(0 {vdd} 8.3333n 100p 100p 8.2333n 16.6667n)
+rclkb clkb_source clkb 50
+vclks clks_source 0 pulse(0 {vdd} 50n 100p 100p 99.9n 200n)
+rclks clks_source clks 50
+
+* reset held through the operating point, one frame of start, then three measured frames
+vpd pd_source 0 0
+rpd pd_source pd 1k
+vreset reset_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+rreset reset_source reset 1k
+
+* reference and a different input in every frame, 1 kohm per side
+vrefin refin_source 0 0.6
+rrefin refin_source vrefin 1k
+vinp inp_source 0 pwl(0 0.909375 258.3333n 0.909375 259.3333n 0.753125 458.3333n 0.753125 459.3333n 0.971875)
+rinp inp_source vinp 1k
+vinn inn_source 0 pwl(0 0.690625 258.3333n 0.690625 259.3333n 0.846875 458.3333n 0.846875 459.3333n 0.628125)
+rinn inn_source vinn 1k
+
+xadc vinp vinn vrefin clks clkb pd reset d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ready vdd vdda 0 sar_adc
+
+* output pins
+xcd9 d9 0 cparasitic c=5f
+xcd8 d8 0 cparasitic c=5f
+xcd7 d7 0 cparasitic c=5f
+xcd6 d6 0 cparasitic c=5f
+xcd5 d5 0 cparasitic c=5f
+xcd4 d4 0 cparasitic c=5f
+xcd3 d3 0 cparasitic c=5f
+xcd2 d2 0 cparasitic c=5f
+xcd1 d1 0 cparasitic c=5f
+xcd0 d0 0 cparasitic c=5f
+xcready ready 0 cparasitic c=5f
+
+.control
+save i(vdd) i(vdda) v(xadc.samplep) v(d9)
+tran 0.2n 858.3333n
+let supply_power = -(i(vdd) * {vdd} + i(vdda) * {vdda})
+let vdd_power = -i(vdd) * {vdd}
+let vdda_power = -i(vdda) * {vdda}
+meas tran total avg supply_power from=258.3333n to=858.3333n
+meas tran core avg vdd_power from=258.3333n to=858.3333n
+meas tran analog avg vdda_power from=258.3333n to=858.3333n
+let power_mw = total * 1e3
+let vdd_power_mw = core * 1e3
+let vdda_power_mw = analog * 1e3
+print power_mw vdd_power_mw vdda_power_mw
+.endc
+.end
