@@ -31,6 +31,10 @@ rinn inn_source vinn 1k
 
 xadc vinp vinn vrefin clks clkb pd reset d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ready vdd vdda 0 sar_adc
 
+* the top plates have no DC path while the switches are open, so the operating point takes them
+* from the last sample
+.ic v(xadc.topp)=0.8 v(xadc.topn)=0.8
+
 * output pins
 xcd9 d9 0 cparasitic c=5f
 xcd8 d8 0 cparasitic c=5f

@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SETTLE_NS = 500.0
 WINDOW_NS = 100.0
 FLOAT_LIMIT_V = 0.1
+START_LOW = 0.3
+START_HIGH = 0.7
 PIN_NODES = {"vdd", "vdda", "vinp", "vinn", "vrefin", "clks", "clkb", "pd", "reset",
              "clkb_source", "clks_source", "inp_source", "inn_source", "refin_source",
              "pd_source", "reset_source"}
@@ -64,20 +66,23 @@ def read_ascii_raw(path):
     except (StopIteration, ValueError) as error:
         raise ValueError(f"{path}: not an ascii raw file") from error
     names = [lines[start + index].split()[1] for index in range(count)]
-    values = []
+    points = []
     for line in lines[first_value:]:
         fields = line.split()
         if not fields:
             continue
-        if len(fields) == 2 and not values[-1:] or len(fields) == 2 and len(values[-1]) == count:
-            values.append([float(fields[1])])
-        elif len(fields) == 1 and values and len(values[-1]) < count:
-            values[-1].append(float(fields[0]))
-        else:
-            raise ValueError(f"{path}: unexpected line '{line.strip()}'")
-    if not values or len(values[-1]) != count:
+        try:
+            if len(fields) == 2 and int(fields[0]) == len(points):
+                points.append([float(fields[1])])
+            elif len(fields) == 1 and points and len(points[-1]) < count:
+                points[-1].append(float(fields[0]))
+            else:
+                raise ValueError
+        except ValueError as error:
+            raise ValueError(f"{path}: unexpected line '{line.strip()}'") from error
+    if not points or len(points[-1]) != count:
         raise ValueError(f"{path}: no complete point")
-    return dict(zip(names, values[-1]))
+    return dict(zip(names, points[-1]))
 
 
 def node_voltages(vectors):
@@ -92,8 +97,12 @@ def node_voltages(vectors):
     return nodes
 
 
-def floating_nodes(runs, limit=FLOAT_LIMIT_V):
-    """Nodes whose final level differs between runs by more than the limit."""
+def floating_nodes(runs, rails, limit=FLOAT_LIMIT_V):
+    """Nodes whose final level follows their start and is not a rail.
+
+    A latch that settles into another state from another start still sits on a rail and is held;
+    a node left at an intermediate level that moves with its start has nothing holding it.
+    """
     if len(runs) < 2:
         raise ValueError("need at least two runs")
     common = set(runs[0])
@@ -102,8 +111,16 @@ def floating_nodes(runs, limit=FLOAT_LIMIT_V):
             raise ValueError("runs do not hold the same nodes")
     if not common:
         raise ValueError("no nodes")
-    return sorted(node for node in common
-                  if max(run[node] for run in runs) - min(run[node] for run in runs) > limit)
+
+    def at_rail(value):
+        return any(abs(value - rail) <= limit for rail in rails)
+
+    floating = []
+    for node in sorted(common):
+        levels = [run[node] for run in runs]
+        if max(levels) - min(levels) > limit and not all(at_rail(level) for level in levels):
+            floating.append(node)
+    return floating
 
 
 def simulate(folder, name, text):
@@ -139,11 +156,11 @@ def main():
     log, first = simulate(folder, "from_operating_point", bench(header, netlist, [], False))
     nodes = node_voltages(first)
     runs = [nodes]
-    for name, level in (("from_low", 0.0), ("from_high", vdd)):
+    for name, level in (("from_low", START_LOW * vdd), ("from_high", START_HIGH * vdd)):
         initial = [f".ic v({node})={level}" for node in sorted(nodes)]
         runs.append(node_voltages(simulate(folder, name, bench(header, netlist, initial, True))[1]))
 
-    floating = floating_nodes(runs)
+    floating = floating_nodes(runs, (0.0, vdd, float(os.environ["SIGNOFF_VDDA"])))
     for node in floating:
         print("floating " + node + " " + " ".join(f"{run[node]:.3f}" for run in runs))
     print(f"pd_current_ua = {supply_current(log) * 1e6:.4f}")

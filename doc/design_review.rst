@@ -1,0 +1,118 @@
+Design review
+=============
+
+The architecture was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was worked as a concrete failing
+case, and the plan was changed before circuits were drawn. No limit was eased.
+A second reading of the plan added findings 8 to 10. The last column names the
+test or run that covers the finding, and says where that does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - VREF1 switches as sg13_lv transmission gates have almost no overdrive
+       at ss_cold (NMOS Vgs 0.48 V against a threshold near 0.66 V), so a
+       group settles with a time constant of 6 to 30 ns and leaves 17 to
+       44 LSB on the top plate 6.5 ns after the MSB switch.
+     - high
+     - Each VREF1 switch is an sg13_hv NMOS whose gate swings to VDDA through
+       a level shifter in cdac_driver, scaled with the group, and the
+       pull-down waits for that gate to fall (break before make).
+     - cdac_settling bench at every corner in CI (group time constant through
+       the pull-down and the VREF1 switch, residual at 6.5 ns), and dc_codes
+       at ss_cold.
+   * - 2
+     - The follower gate sits near 1.65 V at ss_cold. With VDDA up before VDD
+       the op-amp can drive it to VDDA, past the drain breakdown of any
+       sg13_lv device on that node.
+     - high
+     - Only sg13_hv devices and passives sit on the gate node. The level
+       shifter powers up with its output in power-down while VDD is absent.
+     - opamp_loop and bias_startup in CI. The supply-order run (VDDA first,
+       then VDD, largest sg13_lv terminal voltage recorded) is not built yet
+       and stays open.
+   * - 3
+     - READY counted frames only, so with VDDA absent or the bias stuck at
+       zero current it rose while the references sat near 0 V, and a VDDA
+       dip never dropped it.
+     - high
+     - bias_gen raises BIASOK once its current is established, the wake-up
+       counter counts only while BIASOK is high, and READY falls with BIASOK.
+     - Logic testbench cases with BIASOK low and falling (Icarus, make test).
+       The wakeup run with VDDA 3 us late is not built yet and stays open.
+   * - 4
+     - Clocks gated by PD in plain gates give runt pulses, and the comparator
+       clock stays high through power-down with the preamplifier outputs
+       floating.
+     - medium
+     - CLKB and CLKS pass through sg13g2_lgcp_1 enabled by NOT PD. The
+       comparator clock is one sg13g2_nor3_1 of CLKB, NOT CONV and PD. PD or
+       RESET clears the frame state at once and is released through two
+       flops.
+     - pd_floating at every corner in CI and logic testbench cases of PD
+       inside a frame. The gate-level sweep of PD edges across CLKB edges is
+       not built yet and stays open.
+   * - 5
+     - In power-down FB and the op-amp's input-pair source lie between off
+       devices and keep their starting level for tens of microseconds.
+     - medium
+     - FB is clamped to VSS by an sg13_hv NMOS, the op-amp's tail and
+       first-stage nodes and every bias line are pulled to a rail, and each
+       block file names the device holding each node in power-down.
+     - pd_floating at every corner in CI.
+   * - 6
+     - The power and power-down benches with the gate-level logic would take
+       about 27 minutes on one core if run from a wake-up.
+     - medium
+     - Both start from the operating point with RESET held and simulate only
+       the frames they measure.
+     - CPU time of each bench in the README and the CI log, and the whole CI
+       wall time.
+   * - 7
+     - Rail-to-rail VDDA of 3.6 V on sg13_hv gates exceeds the 3.3 V of the
+       process specification's measurement conditions.
+     - medium, partly accepted
+     - The kit's own I/O library is characterised at 3.6 V with these
+       devices, so rail-to-rail VDDA stays. An sg13_hv NMOS is drawn at L of
+       0.6 um or more and a PMOS at 0.5 um or more wherever it sees all of
+       VDDA.
+     - Drawn lengths in the cell files. Reading the largest sg13_hv terminal
+       voltage in the ff_hot transients is not done yet and stays open.
+   * - 8
+     - Separate P and N followers for VREF1 with an ordinary 2 mV offset
+       between them make code 512 about 0.85 LSB too wide and code 511 as
+       much too narrow, and no row with mismatch on the followers sees it.
+     - high
+     - VREF1 is one node driven by both followers in parallel, so both arrays
+       switch from the same reference, and each side's divider hangs on it.
+     - The structure of ref_buffer. The dnl row on the model is not built
+       yet.
+   * - 9
+     - The transistor benches run the logic as RTL through d_cosim, without
+       the routed logic's corner-dependent delay from CLKB to the switch
+       controls. A delay 1.5 ns longer than simulated at ss_cold multiplies
+       the settling residual by about 6.5.
+     - high
+     - The CLKB to switch-control delay is to be constrained in the logic
+       flow, included in the 8.33 ns budget, and the routed delay of each
+       corner applied to the d_cosim outputs.
+     - Not built yet (logic flow), listed as pending.
+   * - 10
+     - The model for the sndr row has no sampling switch, so a weak boost at
+       ss_cold with an even on-resistance variation of 400 ohm over the input
+       range would give HD3 near -53 dB while the model still reports
+       59 dB.
+     - high
+     - bootstrap_tracking samples a coherent -0.5 dBFS sine near Nyquist on
+       the array through the 1 kohm source at every corner, and prints the
+       tracking SNDR and the on-resistance at 0.55, 0.8 and 1.05 V. The
+       model is to take the measured tracking error.
+     - bootstrap_tracking at every corner in CI. The model's tracking term
+       is not built yet and is listed as pending.
