@@ -1,3 +1,45 @@
 * bias_gen
 .subckt bias_gen PDH IOPAMP IFOLLOW BIASOK VDD VDDA VSS
+
+* self-biased core
+xmn1 nbias nbias VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit, long for matching
+xmn2 pbias nbias source VSS sg13_hv_nmos w=32u l=2u ng=8 as=10.9p ad=10.9p ps=64.7u pd=64.7u $ eight units
+xrs source VSS VSS rppd w=1u l=180u $ 47 kohm sets 2.5 uA a branch
+xmp1 nbias pbias VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit
+xmp2 pbias pbias VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit
+
+* outputs
+xmnop IOPAMP nbias VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sinks 2.5 uA
+xmpfo1 IFOLLOW pbias VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sources 2.5 uA
+xmpfo2 IFOLLOW pbias VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sources 2.5 uA
+
+* start-up
+* kick stays high until the core sinks more than the long pull-up gives (about 0.7 uA)
+xmweak kick PDH VDDA VDDA sg13_hv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long for a small static current
+xmsense kick nbias VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit overpowers xmweak
+xmstart pbias kick VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ small, only opens the pmos mirror
+
+* bias-good flag
+* sense falls once xmok sinks more than xmpull, at about 40% of the final current
+xmok sense nbias VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half unit
+xmpull sense VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ about 0.5 uA pull-up
+xmokp BIASOK sense VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ small inverter
+xmokn BIASOK sense VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ small inverter
+
+* power-down
+xmpdi pdhb PDH VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ minimum for vdda
+xmpdn pdhb PDH VSS VSS sg13_hv_nmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum for vdda
+xmpdnb nbias PDH VSS VSS sg13_hv_nmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum for vdda
+xmpdpb pbias pdhb VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum for vdda
+xmpdk kick PDH VSS VSS sg13_hv_nmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum for vdda
+
+* wiring
+xcwn nbias VSS cparasitic c=5f
+xcwp pbias VSS cparasitic c=5f
+xcwk kick VSS cparasitic c=3f
 .ends bias_gen
+
+* IOPAMP is a sunk current, IFOLLOW a sourced one
+* held in power-down (PDH high): pdhb by xmpdn, nbias by xmpdnb, pbias by xmpdpb, kick by xmpdk,
+* source through xrs, sense by xmpull, BIASOK by xmokn, IOPAMP by the op-amp's pull-up,
+* IFOLLOW by the follower's pull-down
