@@ -1,15 +1,14 @@
 cdac_driver group settling through the pull-down and the VREF1 switch
 
-* reference from the follower's 1/gm, taps from a divider-like 4 kohm
-vref ref0 0 0.6
-rref ref0 vref1 600
-cref vref1 0 0.2p
-vr2 r20 0 0.3
-rr2 r20 vref2 4k
-vr3 r30 0 0.15
-rr3 r30 vref3 4k
-vr4 r40 0 0.075
-rr4 r40 vref4 4k
+.include cells/ref_buffer.spice
+
+* references from the buffer and its bias, VREFIN through 1 kohm
+vrefin refin_source 0 0.6
+rrefin refin_source vrefin 1k
+vpd pd 0 0
+vpdh pdh 0 0
+xbias pdh iopamp ifollow biasok vdd vdda 0 bias_gen
+xref vrefin iopamp ifollow pd pdh vref1 vref2 vref3 vref4 vref2n vref3n vref4n vdd vdda 0 ref_buffer
 
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}
