@@ -7,8 +7,8 @@ vdda vdda 0 {vdda}
 * power-down released at 0.2 us, pulsed again from 2.5 to 2.8 us
 vpd pdsrc 0 pwl(0 {vdd} 0.2u {vdd} 0.2001u 0 2.5u 0 2.5001u {vdd} 2.8u {vdd} 2.8001u 0)
 rpd pdsrc pd 1k
-vpdh pdhsrc 0 pwl(0 {vdda} 0.2u {vdda} 0.2001u 0 2.5u 0 2.5001u {vdda} 2.8u {vdda} 2.8001u 0)
-rpdh pdhsrc pdh 1k
+* PDH from the level shifter, as in the macro
+xshift pd pdh pdhb vdd vdda 0 level_shifter
 vrefin refsrc 0 0.6
 rrefin refsrc vrefin 1k
 
@@ -54,17 +54,21 @@ if (iop_first > 1u & ifo_first > 2u & iop_final > 1u & ifo_final > 2u)
   let ifollow_ua = ifo_final*1e6
   print start_us first_start_us pulse_start_us
   print iopamp_ua ifollow_ua
+
+  * bias-good flag
+  meas tran ok1 when v(biasok)=$&ok_half rise=1
+  meas tran ok2 when v(biasok)=$&ok_half rise=2
+  let biasok_us = (ok1 - pdh_fall1)*1e6
+  if ((ok2 - pdh_fall2)*1e6 > biasok_us)
+    let biasok_us = (ok2 - pdh_fall2)*1e6
+  end
+  print biasok_us
 else
+  * no start within the run: the whole run after PDH falls is printed, a lower bound of the start time
   echo bias current did not start
+  let start_us = 5 - pdh_fall1*1e6
+  print start_us
 end
 
-* bias-good flag
-meas tran ok1 when v(biasok)=$&ok_half rise=1
-meas tran ok2 when v(biasok)=$&ok_half rise=2
-let biasok_us = (ok1 - pdh_fall1)*1e6
-if ((ok2 - pdh_fall2)*1e6 > biasok_us)
-  let biasok_us = (ok2 - pdh_fall2)*1e6
-end
-print biasok_us
 .endc
 .end
