@@ -92,11 +92,32 @@ def net_names(module):
     return names, taken
 
 
+def check_drivers(module):
+    """Every net must have exactly one driver, so none floats in power-down."""
+    drivers = {}
+    used = set()
+    for port in module["ports"].values():
+        for bit in port["bits"]:
+            used.add(bit)
+            if port["direction"] == "input":
+                drivers[bit] = drivers.get(bit, 0) + 1
+    for cell in module["cells"].values():
+        for pin, bits in cell["connections"].items():
+            for bit in bits:
+                used.add(bit)
+                if cell["port_directions"].get(pin) == "output":
+                    drivers[bit] = drivers.get(bit, 0) + 1
+    for bit in sorted(bit for bit in used if not isinstance(bit, str)):
+        if drivers.get(bit, 0) != 1:
+            raise ValueError(f"net {bit} has {drivers.get(bit, 0)} drivers")
+
+
 def convert(netlist, kit_spice, template, top):
     module = netlist["modules"][top]
     ports, header = subckt_header(template, top)
     orders = kit_pin_orders(kit_spice)
 
+    check_drivers(module)
     names, taken = net_names(module)
     expected = {name for bit, name in names.items()
                 if any(bit in p["bits"] for p in module["ports"].values())}
@@ -140,6 +161,9 @@ def convert(netlist, kit_spice, template, top):
                 raise ValueError(f"{cell_type} has no pin {pin} in the kit netlist")
         lines.append(f"{instance} {' '.join(nodes)} {cell_type}")
     lines.append(f".ends {top}")
+    lines.append("")
+    lines.append("* power-down holding devices")
+    lines.append("* every net is the output of exactly one kit cell above, or a port")
     return "\n".join(lines) + "\n", len(module["cells"])
 
 
