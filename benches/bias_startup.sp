@@ -70,5 +70,6 @@ else
   print start_us
 end
 
+rusage all
 .endc
 .end

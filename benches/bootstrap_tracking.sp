@@ -57,5 +57,6 @@ let vdiff = v(topp) - v(topn)
 set wr_singlescale
 set wr_vecnames
 wrdata tracking.txt vdiff
+rusage all
 .endc
 .end

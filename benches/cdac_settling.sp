@@ -47,5 +47,6 @@ let switch_delay_ns = 1e9 * delay9
 let residual_lsb = abs(top_at - top_end) / 0.9765625e-3
 print group_tau_ns switch_delay_ns residual_lsb
 print tau9_fall tau9_rise tau4_fall tau4_rise tau3_fall tau3_rise
+rusage all
 .endc
 .end

@@ -93,6 +93,7 @@ if noise_uv > 1 and noise_uv < 10000
 else
   echo "error: noise estimate out of range"
 end
+rusage all
 .endc
 
 .end

@@ -58,6 +58,7 @@ end
 
 let offset_mv = 1e3*(low + high)/2
 print offset_mv
+rusage all
 .endc
 
 .end

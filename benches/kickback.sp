@@ -134,6 +134,7 @@ end
 let kickback_lsb = worst
 let kickback_peak_lsb = worst_peak
 print kickback_lsb kickback_peak_lsb
+rusage all
 .endc
 
 .end

@@ -73,5 +73,6 @@ if (gain_at < 0)
   let gain_margin_db = -gain_at
   print gain_margin_db
 end
+rusage all
 .endc
 .end

@@ -12,8 +12,10 @@ vdda vdda 0 {vdda}
 * clocks with 100 ps edges from 50 ohm, CLKS rising with a falling CLKB edge
 vclkb clkb_source 0 pulse(0 {vdd} 8.3333n 100p 100p 8.2333n 16.6667n)
 rclkb clkb_source clkb 50
-vclks clks_source 0 pulse(0 {vdd} 50n 100p 100p 99.9n 200n)
+vclks clks_source 0 pulse(0 {vdd} 66.6667n 100p 100p 99.9n 200n)
 rclks clks_source clks 50
+xwclkb clkb 0 cparasitic c=10f
+xwclks clks 0 cparasitic c=10f
 
 * reset held through the operating point, one frame of start, then three measured frames
 vpd pd_source 0 0
@@ -24,9 +26,9 @@ rreset reset_source reset 1k
 * reference and a different input in every frame, 1 kohm per side
 vrefin refin_source 0 0.6
 rrefin refin_source vrefin 1k
-vinp inp_source 0 pwl(0 0.909375 258.3333n 0.909375 259.3333n 0.753125 458.3333n 0.753125 459.3333n 0.971875)
+vinp inp_source 0 pwl(0 0.909375 275n 0.909375 276n 0.753125 475n 0.753125 476n 0.971875)
 rinp inp_source vinp 1k
-vinn inn_source 0 pwl(0 0.690625 258.3333n 0.690625 259.3333n 0.846875 458.3333n 0.846875 459.3333n 0.628125)
+vinn inn_source 0 pwl(0 0.690625 275n 0.690625 276n 0.846875 475n 0.846875 476n 0.628125)
 rinn inn_source vinn 1k
 
 xadc vinp vinn vrefin clks clkb pd reset d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ready vdd vdda 0 sar_adc
@@ -48,18 +50,23 @@ xcd1 d1 0 cparasitic c=5f
 xcd0 d0 0 cparasitic c=5f
 xcready ready 0 cparasitic c=5f
 
+* KLU solves the whole macro's matrix about 8% faster than the default solver. The default reltol
+* serves an average supply current and nearly halves the time of the gate-level logic.
+.option klu reltol=1e-3
+
 .control
 save i(vdd) i(vdda) v(xadc.samplep) v(d9)
-tran 0.2n 858.3333n
+tran 0.5n 875n
 let supply_power = -(i(vdd) * {vdd} + i(vdda) * {vdda})
 let vdd_power = -i(vdd) * {vdd}
 let vdda_power = -i(vdda) * {vdda}
-meas tran total avg supply_power from=258.3333n to=858.3333n
-meas tran core avg vdd_power from=258.3333n to=858.3333n
-meas tran analog avg vdda_power from=258.3333n to=858.3333n
+meas tran total avg supply_power from=275n to=875n
+meas tran core avg vdd_power from=275n to=875n
+meas tran analog avg vdda_power from=275n to=875n
 let power_mw = total * 1e3
 let vdd_power_mw = core * 1e3
 let vdda_power_mw = analog * 1e3
 print power_mw vdd_power_mw vdda_power_mw
+rusage all
 .endc
 .end

@@ -112,5 +112,6 @@ let pd_vdd_ua = -pdvdd*1e6
 let pd_vdda_ua = -pdvdda*1e6
 print vref1_error_mv tap_error_mv wake_settle_us recovery_mv settle_ns restore_recovery_mv dip_mv
 print iddq_vdd_ua iddq_vdda_ua pd_vdd_ua pd_vdda_ua
+rusage all
 .endc
 .end

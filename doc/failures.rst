@@ -39,3 +39,74 @@ Whole-macro operating point gave NaN
    path at all. The benches now give the top plates their last sampled level
    as an initial condition, which is how the held charge enters the
    operating point.
+
+Follower sink mirror gave twice its current
+   A single 24 um sg13_lv finger mirrored from a 2 um diode at 0.36 V of gate
+   drive sank 123 uA instead of 64 uA, because the threshold depends on width
+   and the overdrive was small. The mirror now uses identical 1/2 um unit
+   fingers with more overdrive.
+
+Bias core current twice its target
+   With a 30 kohm source resistor the core ran at 4.8 uA instead of 2.5 uA,
+   because its devices sit in moderate inversion rather than weak inversion.
+   The resistor was raised to 47 kohm (l = 180 um).
+
+Reference recovery after an array step
+   With the replica on the filtered gate, each array step dipped the gate
+   through Cgs and the loop integrated the FB dip, leaving 0.27 mV 6.5 ns after
+   the step and a tail of about 25 ns. The replica was moved ahead of the gate
+   filter, which left the loop, and the filter became 10 kohm and 2 pF
+   (0.09 mV, settled in 2.5 ns).
+
+Reference overshoot at wake-up
+   While the op-amp output slewed 1.5 V the first-stage output was pulled to
+   VSS and the second stage recovered late, so VREF1 overshot to 0.80 V and
+   took 0.77 us to settle to 0.05% at ss_cold. A clamp on the first-stage
+   output, with a matching leakage device on the diode side to keep the offset
+   small, brought this to 0.56 us.
+
+Bias start-up node stopped the simulator at ss_cold
+   The 1 fF kick node of bias_gen stopped the transient with "timestep too
+   small" when PDH fell. Its wire load estimate of 3 fF was added.
+
+Loop bandwidth short at slow and hot
+   The reference loop's GBW was 4.7 MHz at ss, 85 C and low supplies, against
+   the 5 MHz target. The Miller capacitor was reduced from 1.0 to 0.9 pF
+   (5.2 MHz, phase margin still 75 degrees).
+
+Start-up fault crashed the bench instead of failing it
+   With the start-up path cut, bias_startup stopped with "timestep too small"
+   on PDH, which a bench source drove directly. The bench now takes PDH from the
+   level shifter as the macro does, and prints the length of the run after PDH
+   falls as a lower bound of the start time when the current never starts.
+
+Wake-up count took a frame already running
+   The first RTL counted a frame that was already in progress when BIASOK
+   rose. An arming flop now lets only frames that start after the wake-up
+   release count towards the six.
+
+Synthesis saw no kit cells
+   Yosys left 31 outputs undriven because it did not know the kit cells' pin
+   directions. The Liberty file is now read as a library before mapping.
+
+Vector ports lost in the gate netlist
+   splitnets -ports turned the buses into escaped scalars, so the testbench
+   could not bind to the gate netlist. Plain splitnets is used and the
+   converter to SPICE expands the buses itself.
+
+Unknown outputs after RESET in the logic testbench
+   PD and BIASOK were held at a level from time 0, so the edge-triggered
+   asynchronous clears never fired in simulation. The testbench drives its
+   control inputs from 1 ns.
+
+First frame after reset lost
+   In the first whole-macro run the first conversion gave code 0. The logic
+   comes out of reset with CLKS taken as high, so it waits for a CLKB edge with
+   CLKS low before it accepts a CLKS edge, and the bench raised CLKS before
+   such an edge. The benches now raise CLKS first one bit period later.
+
+Whole-macro transient above its CPU budget
+   With the cosimulated logic ngspice cut the truncation-error tolerance of the
+   whole circuit to 1, and 0.4 us took 85 s of CPU. The sign-off configuration
+   sets xtrtol to the default 7 (49 s), and the whole-macro benches use KLU
+   (45 s).

@@ -7,7 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTLE_NS = 500.0
-WINDOW_NS = 100.0
+# supply current averaged over one bit-clock period
+WINDOW_NS = 200.0 / 12
 FLOAT_LIMIT_V = 0.1
 START_LOW = 0.3
 START_HIGH = 0.7
@@ -31,6 +32,8 @@ def bench(header, netlist, initial_lines, uic):
         "rclkb clkb_source clkb 50",
         "vclks clks_source 0 pulse(0 {vdd} 50n 100p 100p 99.9n 200n)",
         "rclks clks_source clks 50",
+        "xwclkb clkb 0 cparasitic c=10f",
+        "xwclks clks 0 cparasitic c=10f",
         "vpd pd_source 0 {vdd}",
         "rpd pd_source pd 1k",
         "vreset reset_source 0 {vdd}",
@@ -43,6 +46,8 @@ def bench(header, netlist, initial_lines, uic):
         "rinn inn_source vinn 1k",
         "xadc vinp vinn vrefin clks clkb pd reset d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ready vdd vdda 0 sar_adc",
         *initial_lines,
+        "* levels and an average current need no more than the default reltol",
+        ".option reltol=1e-3",
         ".control",
         "set filetype=ascii",
         f"tran 1n {SETTLE_NS}n {SETTLE_NS - WINDOW_NS}n{' uic' if uic else ''}",
@@ -50,6 +55,7 @@ def bench(header, netlist, initial_lines, uic):
         f"meas tran supply_vdda avg i(vdda) from={SETTLE_NS - WINDOW_NS}n to={SETTLE_NS}n",
         "print supply_vdd supply_vdda",
         "write final.raw all",
+        "rusage all",
         ".endc",
         ".end",
         "",
