@@ -55,17 +55,15 @@ xcready ready 0 cparasitic c=5f
 .option klu reltol=1e-3
 
 .control
-save i(vdd) i(vdda) v(xadc.samplep) v(d9)
+save i(vdd) i(vdda) v(vdd) v(vdda)
 tran 0.5n 875n
-let supply_power = -(i(vdd) * {vdd} + i(vdda) * {vdda})
-let vdd_power = -i(vdd) * {vdd}
-let vdda_power = -i(vdda) * {vdda}
-meas tran total avg supply_power from=275n to=875n
-meas tran core avg vdd_power from=275n to=875n
-meas tran analog avg vdda_power from=275n to=875n
-let power_mw = total * 1e3
-let vdd_power_mw = core * 1e3
-let vdda_power_mw = analog * 1e3
+meas tran core_current avg i(vdd) from=275n to=875n
+meas tran analog_current avg i(vdda) from=275n to=875n
+meas tran core_level find v(vdd) at=500n
+meas tran analog_level find v(vdda) at=500n
+let vdd_power_mw = -core_current * core_level * 1e3
+let vdda_power_mw = -analog_current * analog_level * 1e3
+let power_mw = vdd_power_mw + vdda_power_mw
 print power_mw vdd_power_mw vdda_power_mw
 rusage all
 .endc

@@ -8,6 +8,7 @@ xmpa offb SAMPLE VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.9u pd=
 xmpb offb pdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.9u pd=1.9u
 xmna offb SAMPLE mid VSS sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.9u pd=1.9u
 xmnb mid pdb VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xmpm mid pdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u $ holds the stack node in power-down, when both nmos are off
 xmpo on offb VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.4p ad=0.4p ps=3.1u pd=3.1u
 xmno on offb VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.9u pd=1.9u
 
@@ -44,4 +45,4 @@ xcwb cbb VSS cparasitic c=2f
 .ends bootstrap_switch
 
 * held in power-down: VOUT by xmcl, gate by xmg1 and xmg2, ng by xmg2, cbb by xmcb, cbt by xmct,
-* pg by xmpu, offb by xmpb, mid by xmna, on by xmno, pdb by xmnp
+* pg by xmpu, offb by xmpb, mid by xmpm, on by xmno, pdb by xmnp

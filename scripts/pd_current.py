@@ -129,6 +129,22 @@ def floating_nodes(runs, rails, limit=FLOAT_LIMIT_V):
     return floating
 
 
+def kit_cell_instances():
+    """Hierarchical names of the kit's standard cells in the macro, from the netlists it includes."""
+    instances = set()
+    for path, prefix in ((ROOT / "cells" / "sar_adc.spice", "xadc."),
+                         (ROOT / "build" / "logic" / "sar_logic_gates.spice", "xadc.xlogic.")):
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            if len(fields) > 1 and fields[0].lower().startswith("x") and fields[-1].startswith("sg13g2_"):
+                instances.add(prefix + fields[0].lower())
+    return instances
+
+
+def inside_kit_cell(node, instances):
+    return node.rpartition(".")[0] in instances
+
+
 def simulate(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -167,8 +183,11 @@ def main():
         runs.append(node_voltages(simulate(folder, name, bench(header, netlist, initial, True))[1]))
 
     floating = floating_nodes(runs, (0.0, vdd, float(os.environ["SIGNOFF_VDDA"])))
+    instances = kit_cell_instances()
     for node in floating:
-        print("floating " + node + " " + " ".join(f"{run[node]:.3f}" for run in runs))
+        where = "kit-cell" if inside_kit_cell(node, instances) else "own"
+        print(f"floating {where} {node} " + " ".join(f"{run[node]:.3f}" for run in runs))
+    print(f"kit_cell_floating_nodes = {sum(inside_kit_cell(node, instances) for node in floating)}")
     print(f"pd_current_ua = {supply_current(log) * 1e6:.4f}")
     print(f"floating_nodes = {len(floating)}")
     print(f"checked_nodes = {len(nodes)}")

@@ -66,6 +66,20 @@ class RawFile(unittest.TestCase):
             pd_current.read_ascii_raw(CASES / "dc_codes_short.txt")
 
 
+class KitCells(unittest.TestCase):
+
+    def test_node_inside_a_kit_cell(self):
+        instances = {"xadc.xlogic.xg7", "xadc.xgateb"}
+        self.assertTrue(pd_current.inside_kit_cell("xadc.xlogic.xg7.net3", instances))
+        self.assertTrue(pd_current.inside_kit_cell("xadc.xgateb.net1", instances))
+
+    def test_own_node_and_cell_output(self):
+        instances = {"xadc.xlogic.xg7"}
+        self.assertFalse(pd_current.inside_kit_cell("xadc.xsamplep.mid", instances))
+        self.assertFalse(pd_current.inside_kit_cell("xadc.xlogic.n87", instances))
+        self.assertFalse(pd_current.inside_kit_cell("xadc.xlogic.xg70.net3", instances))
+
+
 class Supply(unittest.TestCase):
 
     def test_sum_of_both_rails(self):
