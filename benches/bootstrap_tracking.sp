@@ -18,6 +18,9 @@ rinn inn_source vinn 1k
 xswitchp vinp topp sample pd vdd 0 bootstrap_switch
 xswitchn vinn topn sample pd vdd 0 bootstrap_switch
 
+* the top plates have no DC path before the first sample, so the operating point takes a level for them
+.ic v(topp)=0.8 v(topn)=0.8
+
 * array with its bottom plates on the references, as while sampling
 vref1 ref1_source 0 0.6
 rref1 ref1_source ref1 100

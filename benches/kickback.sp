@@ -65,6 +65,9 @@ xgn2 clk 0 0 0 sg13_lv_nmos w=0.77u l=0.13u as=0.262p ad=0.262p ps=2.22u pd=2.22
 
 xdut topp topn clk outp outn vdd 0 comparator
 
+* the top plates have no DC path before the first sample, so the operating point takes a level for them
+.ic v(topp)=0.8 v(topn)=0.8
+
 * register inputs
 xlpn yp outp 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u
 xlpp yp outp vddc vddc sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=2.92u pd=2.92u

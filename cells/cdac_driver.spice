@@ -64,8 +64,9 @@ xmpa mid A VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmpb Y B mid VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmna Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xmnb Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xmkeep mid Y VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ keeps the stack node at VDD whenever Y is low, as in power-down with both pmos off
 .ends cdac_driver_nor
 
 * held in power-down (every SW low): in each full group gate by the shifter's xmp1, lsout by its xmn2,
 * ready by xmnr, readyb by xmp1, pull by xmn2, swb by xmpi; in each tap group refon by xnor1's
-* pull-up pair, pull by xnor2's xmna, swb by xmpi; B by xmref from a reference clamped to VSS
+* pull-up pair, pull by xnor2's xmna, xnor2's stack node by its xmkeep, swb by xmpi; B by xmref from a reference clamped to VSS

@@ -110,3 +110,26 @@ Whole-macro transient above its CPU budget
    whole circuit to 1, and 0.4 us took 85 s of CPU. The sign-off configuration
    sets xtrtol to the default 7 (49 s), and the whole-macro benches use KLU
    (45 s).
+
+Stack nodes left floating in power-down
+   The first pd_floating run found the node between the two series devices of
+   the sampling switch's enable gate, and the PMOS stack node of the tap
+   drivers' non-overlap NOR, at levels that followed their start. Both series
+   devices of each stack are off in power-down. A small PMOS now holds each
+   node at VDD in that state (xmpm in bootstrap_switch, xmkeep in the NOR).
+   The series-stack nodes inside the kit's standard cells of the gate-level
+   logic behave the same way and are counted in the row.
+
+Operating point of the block benches by transient fallback
+   kickback and bootstrap_tracking start with the sampling switches open, so
+   the top plates had no DC path and ngspice found the operating point only
+   through its transient fallback. Both benches now give the top plates an
+   initial level.
+
+Power bench stops on a bit-clock edge
+   The whole-macro transient with the gate-level logic stops with "timestep
+   too small" shortly after a CLKB edge, at 475 ns of 875 ns in CI and at 376
+   to 835 ns in private runs with KLU or the default solver, reltol 1e-3 or
+   1e-4, gmin 1e-10, or clocks buffered by kit inverters. The same macro with
+   the cosimulated logic runs through 3.3 us at every corner. The cause is not
+   found yet, and the power row stays open with the partial figure.
