@@ -42,6 +42,12 @@ xmcl VOUT PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xcwg gate VSS cparasitic c=3f
 xcwt cbt VSS cparasitic c=2f
 xcwb cbb VSS cparasitic c=2f
+xcwng ng VSS cparasitic c=0.5f
+xcwpg pg VSS cparasitic c=1f
+xcwon on VSS cparasitic c=1f
+xcwoff offb VSS cparasitic c=1f
+xcwmid mid VSS cparasitic c=0.5f
+xcwpdb pdb VSS cparasitic c=1f
 .ends bootstrap_switch
 
 * held in power-down: VOUT by xmcl, gate by xmg1 and xmg2, ng by xmg2, cbb by xmcb, cbt by xmct,

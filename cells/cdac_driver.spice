@@ -44,6 +44,9 @@ xmpd B pull VSS VSS sg13_lv_nmos w={wpd} l=0.13u as={wpd*0.34u} ad={wpd*0.34u} p
 * wiring
 xcwg gate VSS cparasitic c=3f
 xcwp pull VSS cparasitic c=2f
+xcwr ready VSS cparasitic c=0.5f
+xcwrb readyb VSS cparasitic c=0.5f
+xcws swb VSS cparasitic c=0.5f
 .ends cdac_driver_full
 
 .subckt cdac_driver_tap SW B VREF VDD VSS
@@ -57,6 +60,11 @@ xmni swb SW VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 * tap switch: lv nmos, 0.5 um for a few kohm at 0.3 V source and 1.08 V gate
 xmref B refon VREF VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 xmpd B pull VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+
+* wiring
+xcwr refon VSS cparasitic c=1f
+xcwp pull VSS cparasitic c=1f
+xcws swb VSS cparasitic c=0.5f
 .ends cdac_driver_tap
 
 .subckt cdac_driver_nor Y A B VDD VSS
@@ -64,6 +72,7 @@ xmpa mid A VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmpb Y B mid VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmna Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xmnb Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xcwm mid VSS cparasitic c=0.3f
 xmkeep mid Y VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ keeps the stack node at VDD whenever Y is low, as in power-down with both pmos off
 .ends cdac_driver_nor
 

@@ -58,6 +58,10 @@ xwclk CLK VSS cparasitic c=2f
 xwclkb clkb VSS cparasitic c=1f
 xwoutp OUTP VSS cparasitic c=2f
 xwoutn OUTN VSS cparasitic c=2f
+xwsp sp VSS cparasitic c=0.5f
+xwsn sn VSS cparasitic c=0.5f
+xwholdn holdn VSS cparasitic c=0.5f
+xwholdp holdp VSS cparasitic c=0.5f
 
 .ends comparator
 

@@ -20,6 +20,7 @@ xcd OUTB VSS cap_cmim w=2u l=2u
 * wiring
 xcwo OUT VSS cparasitic c=2f
 xcwb OUTB VSS cparasitic c=2f
+xcwi inb VSS cparasitic c=0.5f
 .ends level_shifter
 
 * held in power-down (IN high): OUTB by xmn1, OUT by xmp2, inb by xmni

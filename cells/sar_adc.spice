@@ -32,13 +32,15 @@ xgates CLKSG CLKS PDB VDD VSS sg13g2_lgcp_1
 xconvinv CONVB CONV VDD VSS sg13g2_inv_1
 xclkc CLKC CLKBG CONVB PD VDD VSS sg13g2_nor3_1
 
-* logic
-xlogic CLKBG CLKSG PD RESET BIASOK COMPP COMPN SAMPLE CONV
+* logic, behind one clock buffer for the 45 flops that the clock gate cannot drive alone
+xclocktree CLKBL CLKBG VDD VSS sg13g2_buf_8
+xlogic CLKBL CLKSG PD RESET BIASOK COMPP COMPN SAMPLE CONV
 + SWP9 SWP8 SWP7 SWP6 SWP5 SWP4 SWP3 SWP2 SWP1 SWN9 SWN8 SWN7 SWN6 SWN5 SWN4 SWN3 SWN2 SWN1
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 READY VDD VSS sar_logic
 
 * wiring
-xwclkbg CLKBG VSS cparasitic c=10f
+xwclkbg CLKBG VSS cparasitic c=3f
+xwclkbl CLKBL VSS cparasitic c=20f
 xwclksg CLKSG VSS cparasitic c=5f
 xwclkc CLKC VSS cparasitic c=5f
 xwsample SAMPLE VSS cparasitic c=8f
@@ -46,5 +48,5 @@ xwpdh PDH VSS cparasitic c=10f
 xwvref1 VREF1 VSS cparasitic c=50f
 .ends sar_adc
 
-* held in power-down: PDB by xpdinv, CLKBG and CLKSG low by the clock gates, CLKC low by xclkc,
+* held in power-down: PDB by xpdinv, CLKBG and CLKSG low by the clock gates, CLKBL by xclocktree, CLKC low by xclkc,
 * CONVB high by xconvinv (CONV cleared), the rest by the leaf blocks and the logic's reset

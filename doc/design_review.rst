@@ -57,8 +57,10 @@ test or run that covers the finding, and says where that does not exist yet.
        RESET clears the frame state at once and is released through two
        flops.
      - pd_floating at every corner in CI and logic testbench cases of PD
-       inside a frame. The gate-level sweep of PD edges across CLKB edges is
-       not built yet and stays open.
+       inside a frame. pd_floating still counts the series-stack nodes inside
+       the kit's standard cells of the gate-level logic and is open. The
+       gate-level sweep of PD edges across CLKB edges is not built yet and
+       stays open.
    * - 5
      - In power-down FB and the op-amp's input-pair source lie between off
        devices and keep their starting level for tens of microseconds.
@@ -66,7 +68,8 @@ test or run that covers the finding, and says where that does not exist yet.
      - FB is clamped to VSS by an sg13_hv NMOS, the op-amp's tail and
        first-stage nodes and every bias line are pulled to a rail, and each
        block file names the device holding each node in power-down.
-     - pd_floating at every corner in CI.
+     - pd_floating at every corner in CI, which finds no node of the
+       reference buffer or bias generator floating.
    * - 6
      - The power and power-down benches with the gate-level logic would take
        about 27 minutes on one core if run from a wake-up.

@@ -126,10 +126,20 @@ Operating point of the block benches by transient fallback
    through its transient fallback. Both benches now give the top plates an
    initial level.
 
-Power bench stops on a bit-clock edge
-   The whole-macro transient with the gate-level logic stops with "timestep
+Power bench stopped on a bit-clock edge
+   The whole-macro transient with the gate-level logic stopped with "timestep
    too small" shortly after a CLKB edge, at 475 ns of 875 ns in CI and at 376
    to 835 ns in private runs with KLU or the default solver, reltol 1e-3 or
-   1e-4, gmin 1e-10, or clocks buffered by kit inverters. The same macro with
-   the cosimulated logic runs through 3.3 us at every corner. The cause is not
-   found yet, and the power row stays open with the partial figure.
+   1e-4, gmin 1e-10, trapezoidal integration or clocks buffered at the pins.
+   The clock gate (sg13g2_lgcp_1) drove the clock pins of all 45 flops of the
+   logic, which the cosimulated logic hides behind one buffer input. An
+   sg13g2_buf_8 now follows the clock gate, as clock-tree synthesis would
+   place, and the run completes (0.53 mW at tt).
+
+Wake-up run stopped during a decision
+   One CI run of wakeup at tt stopped with "timestep too small" 1.6 ns after a
+   CLKB fall, while the comparator regenerated, and the same deck stopped at
+   the same instant with a larger Newton iteration limit. Several internal
+   nodes of the comparator, the sampling switch, the drivers and the level
+   shifter had no wire load at all. Each got its estimated load of 0.3 to
+   1 fF, and the run completes.

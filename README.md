@@ -118,4 +118,25 @@ SIGNOFF PASS is signed off. Until then the run ends in SIGNOFF OPEN, and
 signoff/pending lists every unmet figure and every part not built yet, with its
 reason.
 
-CPU_TABLE
+## CPU time
+
+Each ngspice run uses one thread. The table gives the analysis time that ngspice
+reports (rusage) for each bench in the whole `signoff run` of .ci/run on
+2026-12-23, where eight jobs shared the machine's eight logical cores, so each
+figure is higher than on a quiet core.
+
+| Bench | Simulated | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| dc_codes (whole macro, cosimulated logic) | 3.29 us | 753 s | 785 s | 738 s |
+| wakeup (whole macro, cosimulated logic) | 2.75 us | 421 s | 590 s | 550 s |
+| pd_current (whole macro, gate-level logic, three runs) | 3 x 0.5 us | 485 s | 474 s | 473 s |
+| power (whole macro, gate-level logic) | 0.875 us | stopped at 0.22 us after 178 s | | |
+| bootstrap_tracking | 12.85 us | 58 s | 70 s | 57 s |
+| cdac_settling | 50 ns | 26 s | 32 s | 31 s |
+| ref_settling, bias_startup, kickback, opamp_loop, comparator_noise | | 1 to 7 s each | | |
+
+On a quiet core the whole macro with the cosimulated logic takes 151 s per
+simulated microsecond (dc_codes at tt, 496 s for 3.29 us in a `signoff sim` run
+with two other simulations on the machine), within the 3 minutes per microsecond
+that CI needs. Under the eight parallel jobs of CI the same bench takes 229 s per
+microsecond. The whole CI run took 960 s of wall time.
