@@ -134,7 +134,7 @@ Power bench stopped on a bit-clock edge
    The clock gate (sg13g2_lgcp_1) drove the clock pins of all 45 flops of the
    logic, which the cosimulated logic hides behind one buffer input. An
    sg13g2_buf_8 now follows the clock gate, as clock-tree synthesis would
-   place, and the run completes (0.53 mW at tt).
+   place, and the run completes (0.53 mW at tt in a private run of the deck).
 
 Wake-up run stopped during a decision
    One CI run of wakeup at tt stopped with "timestep too small" 1.6 ns after a

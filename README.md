@@ -33,31 +33,29 @@ spec/values.csv), at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| DC codes, worst distance from the best-fit line | dc_codes | 2 LSB | 0.36 | 0.45 | 0.50 | schematic |
-| Gain error against the 1.0 Vpp span (reported) | dc_codes | none | -5.72 % | -6.10 % | -5.34 % | schematic |
-| Systematic offset (reported) | dc_codes | none | 0 LSB | 0 LSB | 0.13 LSB | schematic |
-| Comparator offset, sigma of 20 mismatch samples (reported) | comparator_offset | none | 3.08 mV | | | schematic |
-| Kickback per decision | kickback | 0.25 LSB | 0.005 | 0.023 | 0.030 | schematic (the row asks for the extracted layout) |
+| DC codes, worst distance from the best-fit line | dc_codes | 2 LSB | 0.36 | 0.45 | 0.58 | schematic |
+| Gain error against the 1.0 Vpp span (reported) | dc_codes | none | -5.72 % | -6.10 % | -5.36 % | schematic |
+| Systematic offset (reported) | dc_codes | none | 0 LSB | 0 LSB | 0.06 LSB | schematic |
+| Comparator offset, sigma of 20 mismatch samples (reported) | comparator_offset | none | 3.07 mV | | | schematic |
+| Kickback per decision | kickback | 0.25 LSB | 0.005 | 0.001 | 0.030 | schematic (the row asks for the extracted layout) |
 | Wake-up, PD falling to READY | wakeup | 2 us | 1.36 | 1.36 | 1.36 | schematic |
 | First READY code against the settled code | wakeup | 1 LSB | 0 | 0 | 1 | schematic |
-| Power-down current, both rails | pd_current | 5 uA | | | 2.40 | schematic, gate-level logic |
-| Nodes whose power-down level follows their start | pd_current | 0 | 215 | 333 | 112 | schematic, gate-level logic, all inside kit standard cells |
-| Power at 5 MS/s, both rails | power | 1.0 mW | not measured | | | see below |
+| Power-down current, both rails | pd_current | 5 uA | | | 2.46 | schematic, gate-level logic |
+| Nodes whose power-down level follows their start | pd_current | 0 | 209 | 329 | 111 | schematic, gate-level logic, all inside kit standard cells |
+| Power at 5 MS/s, both rails (VDD 0.38 mW, VDDA 0.14 mW) | power | 1.0 mW | 0.52 | | | schematic, gate-level logic |
 | Reference loop phase margin | opamp_loop | 55 deg | 75.7 | 76.5 | 74.6 | schematic |
 | Bias start-up to 5 % of the final current | bias_startup | 1.0 us | 0.14 | 0.15 | 0.13 | schematic |
-| Comparator input noise, estimated from .noise (stretch) | comparator_noise | 200 uV | 168 | 124 | 229 | schematic |
+| Comparator input noise, estimated from .noise (stretch) | comparator_noise | 200 uV | 168 | 124 | 235 | schematic |
 | Slowest bottom-plate time constant | cdac_settling | 0.5 ns | 0.40 | 0.45 | 0.38 | schematic |
-| Top-plate residual 6.5 ns after the MSB switch | cdac_settling | 0.25 LSB | 0.014 | 0.025 | 0.005 | schematic |
-| Tracking SNDR of the sampling switch near Nyquist | bootstrap_tracking | 65 dB | 75.3 | 79.8 | 72.4 | schematic |
-| On-resistance spread over 0.55 to 1.05 V | bootstrap_tracking | 20 ohm | 40 | 97 | 21 | schematic |
+| Top-plate residual 6.5 ns after the MSB switch | cdac_settling | 0.25 LSB | 0.014 | 0.025 | 0.006 | schematic |
+| Tracking SNDR of the sampling switch near Nyquist | bootstrap_tracking | 65 dB | 79.3 | 83.8 | 74.5 | schematic |
+| On-resistance spread over 0.55 to 1.05 V | bootstrap_tracking | 20 ohm | 42 | 105 | 22 | schematic |
+| VREF1 error 6.5 ns after the MSB group draws its charge | ref_settling | 0.24 mV | 0.100 | 0.087 | 0.118 | schematic |
 
 The model rows (model agreement, DNL, SNDR, SFDR) and the logic rows (testbench
 around the model, reset test, flow) have no bench yet and are listed in
-signoff/pending. The power bench with the gate-level logic stops with "timestep too
-small" before its last measured frame. A private run of the same deck (KLU,
-reltol 1e-4) reached 652 ns of its 875 ns and read 0.53 mW (0.39 mW from VDD,
-0.15 mW from VDDA) over 275 to 652 ns, against the 1.0 mW limit. That figure is not
-a sign-off figure.
+signoff/pending, with the two open rows above (power-down nodes inside the kit's
+standard cells, and the sampling switch's on-resistance spread).
 
 ## Pins
 
@@ -127,16 +125,16 @@ figure is higher than on a quiet core.
 
 | Bench | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| dc_codes (whole macro, cosimulated logic) | 3.29 us | 753 s | 785 s | 738 s |
-| wakeup (whole macro, cosimulated logic) | 2.75 us | 421 s | 590 s | 550 s |
-| pd_current (whole macro, gate-level logic, three runs) | 3 x 0.5 us | 485 s | 474 s | 473 s |
-| power (whole macro, gate-level logic) | 0.875 us | stopped at 0.22 us after 178 s | | |
-| bootstrap_tracking | 12.85 us | 58 s | 70 s | 57 s |
-| cdac_settling | 50 ns | 26 s | 32 s | 31 s |
-| ref_settling, bias_startup, kickback, opamp_loop, comparator_noise | | 1 to 7 s each | | |
+| dc_codes (whole macro, cosimulated logic) | 3.29 us | 849 s | 856 s | 790 s |
+| wakeup (whole macro, cosimulated logic) | 2.75 us | 639 s | 679 s | 591 s |
+| pd_current (whole macro, gate-level logic, three runs) | 3 x 0.5 us | 424 s | 439 s | 417 s |
+| power (whole macro, gate-level logic) | 0.875 us | 479 s | | |
+| bootstrap_tracking | 12.85 us | 47 s | 48 s | 43 s |
+| cdac_settling | 50 ns | 22 s | 22 s | 23 s |
+| ref_settling, bias_startup, kickback, opamp_loop, comparator_noise | | 1 to 9 s each | | |
 
 On a quiet core the whole macro with the cosimulated logic takes 151 s per
 simulated microsecond (dc_codes at tt, 496 s for 3.29 us in a `signoff sim` run
 with two other simulations on the machine), within the 3 minutes per microsecond
-that CI needs. Under the eight parallel jobs of CI the same bench takes 229 s per
-microsecond. The whole CI run took 960 s of wall time.
+that CI needs. Under the eight parallel jobs of CI the same bench takes 258 s per
+microsecond. The whole CI run took 1032 s of wall time.
