@@ -137,4 +137,5 @@ On a quiet core the whole macro with the cosimulated logic takes 151 s per
 simulated microsecond (dc_codes at tt, 496 s for 3.29 us in a `signoff sim` run
 with two other simulations on the machine), within the 3 minutes per microsecond
 that CI needs. Under the eight parallel jobs of CI the same bench takes 258 s per
-microsecond. The whole CI run took 1032 s of wall time.
+microsecond. That CI run took 1032 s of wall time, and the next run of .ci/run, with
+the same benches and figures, took 895 s.
