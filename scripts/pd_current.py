@@ -150,7 +150,7 @@ def simulate(folder, name, text):
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower().replace("reltol", ""):
+    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
         raise RuntimeError(f"ngspice failed on {deck}, see {name}.log")
     raw = folder / "final.raw"
     target = folder / f"{name}.raw"

@@ -1,4 +1,5 @@
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -6,6 +7,36 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import pd_current  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
+
+RAW_HEADER = """Title: rc
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(a)\tvoltage
+\t2\tv(b)\tvoltage
+\t3\ti(v1)\tcurrent
+Values:
+ 0\t0.000000e+00
+\t0.000000e+00
+\t0.000000e+00
+\t0.000000e+00
+
+ 1\t2.000000e-13
+\t2.000000e-04
+"""
+RAW_REST = """\t3.999200e-08
+\t-1.999600e-07
+"""
+
+
+def raw_file(text):
+    handle = tempfile.NamedTemporaryFile("w", suffix=".raw", delete=False)
+    handle.write(text)
+    handle.close()
+    return handle.name
 RAILS = (0.0, 1.2, 3.3)
 
 
@@ -43,10 +74,10 @@ class Floating(unittest.TestCase):
 class RawFile(unittest.TestCase):
 
     def test_last_point(self):
-        vectors = pd_current.read_ascii_raw(CASES / "pd_final.raw")
+        vectors = pd_current.read_ascii_raw(raw_file(RAW_HEADER + RAW_REST))
         self.assertAlmostEqual(vectors["v(a)"], 2.0e-4)
-        self.assertAlmostEqual(vectors["v(b)"], 3.999200159968007e-08)
-        self.assertAlmostEqual(vectors["i(v1)"], -1.999600079984003e-07)
+        self.assertAlmostEqual(vectors["v(b)"], 3.9992e-08)
+        self.assertAlmostEqual(vectors["i(v1)"], -1.9996e-07)
 
     def test_node_names(self):
         nodes = pd_current.node_voltages({"time": 0.0, "v(xadc.topp)": 0.1, "v(vdd)": 1.2,
@@ -55,7 +86,7 @@ class RawFile(unittest.TestCase):
 
     def test_cut_file_fails(self):
         with self.assertRaises(ValueError):
-            pd_current.read_ascii_raw(CASES / "pd_cut.raw")
+            pd_current.read_ascii_raw(raw_file(RAW_HEADER))
 
     def test_missing_file_fails(self):
         with self.assertRaises(OSError):
