@@ -22,7 +22,7 @@ xg1 SW1 B1 VREF4 VDD VSS cdac_driver_tap
 xls SW lsout gate VDD VDDA VSS level_shifter
 
 * reference switch: hv because its gate must swing to VDDA for overdrive over 0.6 V at ss_cold,
-* 0.3 um a unit for tau 0.3 ns with the follower, L 0.6 um because the gate sees all of VDDA
+* 0.3 um a unit for tau near 0.4 ns with the followers, L 0.6 um because the gate sees all of VDDA
 xmref B gate VREF VSS sg13_hv_nmos w={wref} l=0.6u as={wref*0.34u} ad={wref*0.34u} ps={2*wref+0.68u} pd={2*wref+0.68u}
 
 * break before make: node ready rises only once the switch gate has fallen
