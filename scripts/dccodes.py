@@ -4,6 +4,9 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waveform import read_wrdata, value_at  # noqa: E402
+
 LSB_V = 1.0 / 1024
 FULL_SCALE_CODES = 1024
 MID_CODE_CENTRE = 511.5
@@ -74,43 +77,6 @@ def linearity(inputs_v, codes):
         "gain_error_pct": 100.0 * (slope - 1.0),
         "offset_lsb": intercept - MID_CODE_CENTRE,
     }
-
-
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        if len(header) < 2:
-            raise ValueError(f"{path}: no vector names")
-        columns = {name: [] for name in header}
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-            for name, field in zip(header, fields):
-                columns[name].append(float(field))
-    if not columns[header[0]]:
-        raise ValueError(f"{path}: no data")
-    return header[0], columns
-
-
-def value_at(times, values, t):
-    if not times[0] <= t <= times[-1]:
-        raise ValueError(f"time {t:g} lies outside the waveform")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= t:
-            low = middle
-        else:
-            high = middle
-    span = times[high] - times[low]
-    if span == 0:
-        return values[low]
-    share = (t - times[low]) / span
-    return values[low] + share * (values[high] - values[low])
 
 
 def codes_from_waveform(path, vdd):

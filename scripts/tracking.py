@@ -6,7 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from dccodes import read_wrdata, value_at  # noqa: E402
+from waveform import read_wrdata, value_at  # noqa: E402
 
 POINTS = 64
 CYCLES = 31

@@ -4,23 +4,11 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from dccodes import FRAME_NS, READ_DELAY_NS, code_from_levels, read_wrdata, value_at  # noqa: E402
+from dccodes import FRAME_NS, READ_DELAY_NS, code_from_levels  # noqa: E402
+from waveform import crossing, read_wrdata, value_at  # noqa: E402
 
 BITS = [f"v(d{index})" for index in range(9, -1, -1)]
 SETTLED_FRAMES = 2
-
-
-def crossing(times, values, level, rising, after=0.0):
-    """First time after 'after' where the waveform crosses the level in the given direction."""
-    for index in range(1, len(times)):
-        if times[index] <= after:
-            continue
-        before, now = values[index - 1], values[index]
-        crossed = before < level <= now if rising else before > level >= now
-        if crossed:
-            share = (level - before) / (now - before)
-            return times[index - 1] + share * (times[index] - times[index - 1])
-    return None
 
 
 def wakeup_figures(times, columns, vdd):
