@@ -5,6 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import connectivity  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 SETTLE_NS = 500.0
 # supply current averaged over one bit-clock period
@@ -129,20 +132,30 @@ def floating_nodes(runs, rails, limit=FLOAT_LIMIT_V):
     return floating
 
 
-def kit_cell_instances():
-    """Hierarchical names of the kit's standard cells in the macro, from the netlists it includes."""
-    instances = set()
-    for path, prefix in ((ROOT / "cells" / "sar_adc.spice", "xadc."),
-                         (ROOT / "build" / "logic" / "sar_logic_gates.spice", "xadc.xlogic.")):
-        for line in path.read_text().splitlines():
-            fields = line.split()
-            if len(fields) > 1 and fields[0].lower().startswith("x") and fields[-1].startswith("sg13g2_"):
-                instances.add(prefix + fields[0].lower())
-    return instances
+def hierarchy(netlist, deck_text):
+    """The macro's subcircuits as simulated, with the kit cells and the gate-level logic."""
+    stdcells = ROOT / "build" / "logic" / "stdcells.spice"
+    kit = [line.split(None, 1)[1].strip() for line in stdcells.read_text().splitlines()
+           if line.lower().startswith(".include")]
+    if not kit:
+        raise ValueError(f"{stdcells}: no kit cell library included")
+    circuit = connectivity.Hierarchy()
+    circuit.read_files([netlist, *kit, ROOT / "build" / "logic" / "sar_logic_gates.spice",
+                        ROOT / "cells" / "ref_buffer.spice", ROOT / "cells" / "sar_adc.spice"])
+    circuit.read(deck_text)
+    return circuit
 
 
-def inside_kit_cell(node, instances):
-    return node.rpartition(".")[0] in instances
+def classify(nodes, circuit):
+    """Floating nodes that reach a gate or a block port, and those that reach only diffusions."""
+    counted, stack = [], []
+    for node in nodes:
+        reach = circuit.reach(node)
+        if reach in (connectivity.GATE, connectivity.PORT):
+            counted.append((node, reach))
+        elif reach == connectivity.DIFFUSION:
+            stack.append(node)
+    return counted, stack
 
 
 def simulate(folder, name, text):
@@ -183,13 +196,18 @@ def main():
         runs.append(node_voltages(simulate(folder, name, bench(header, netlist, initial, True))[1]))
 
     floating = floating_nodes(runs, (0.0, vdd, float(os.environ["SIGNOFF_VDDA"])))
-    instances = kit_cell_instances()
-    for node in floating:
-        where = "kit-cell" if inside_kit_cell(node, instances) else "own"
-        print(f"floating {where} {node} " + " ".join(f"{run[node]:.3f}" for run in runs))
-    print(f"kit_cell_floating_nodes = {sum(inside_kit_cell(node, instances) for node in floating)}")
+    counted, stack = classify(floating, hierarchy(netlist, bench(header, netlist, [], False)))
+
+    def levels(node):
+        return " ".join(f"{run[node]:.3f}" for run in runs)
+
+    for node, reach in counted:
+        print(f"floating {node} reaches a {reach}: {levels(node)}")
+    for node in stack:
+        print(f"stack {node} reaches only diffusions of off devices: {levels(node)}")
     print(f"pd_current_ua = {supply_current(log) * 1e6:.4f}")
-    print(f"floating_nodes = {len(floating)}")
+    print(f"floating_nodes = {len(counted)}")
+    print(f"stack_nodes = {len(stack)}")
     print(f"checked_nodes = {len(nodes)}")
 
 

@@ -4,6 +4,7 @@ import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import connectivity  # noqa: E402
 import pd_current  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -38,6 +39,28 @@ def raw_file(text):
     handle.close()
     return handle.name
 RAILS = (0.0, 1.2, 3.3)
+
+# a stack node (net1), a gate (y), a node that reaches only a capacitor and a diffusion (mid),
+# and one that reaches a block's port (hold)
+NETLIST = """
+.subckt nand Y A B VDD VSS
+xp0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
+xp1 Y B VDD VDD sg13_lv_pmos w=1u l=0.13u
+xn0 Y A net1 VSS sg13_lv_nmos w=1u l=0.13u
+xn1 net1 B mid VSS sg13_lv_nmos w=1u l=0.13u
+xc mid VSS cparasitic c=1f
+.ends
+.subckt top A B Z VDD VSS
+xnand y A B VDD VSS nand
+xm1 Z y VSS VSS sg13_lv_nmos w=1u l=0.13u
+xhold q hold B VDD VSS nand
+.ends
+xtop a b z vdd 0 top
+.control
+tran 1n 10n
+rusage all
+.endc
+"""
 
 
 class Floating(unittest.TestCase):
@@ -97,18 +120,29 @@ class RawFile(unittest.TestCase):
             pd_current.read_ascii_raw(CASES / "dc_codes_short.txt")
 
 
-class KitCells(unittest.TestCase):
+class Classes(unittest.TestCase):
 
-    def test_node_inside_a_kit_cell(self):
-        instances = {"xadc.xlogic.xg7", "xadc.xgateb"}
-        self.assertTrue(pd_current.inside_kit_cell("xadc.xlogic.xg7.net3", instances))
-        self.assertTrue(pd_current.inside_kit_cell("xadc.xgateb.net1", instances))
+    def circuit(self):
+        circuit = connectivity.Hierarchy()
+        circuit.read(NETLIST)
+        return circuit
 
-    def test_own_node_and_cell_output(self):
-        instances = {"xadc.xlogic.xg7"}
-        self.assertFalse(pd_current.inside_kit_cell("xadc.xsamplep.mid", instances))
-        self.assertFalse(pd_current.inside_kit_cell("xadc.xlogic.n87", instances))
-        self.assertFalse(pd_current.inside_kit_cell("xadc.xlogic.xg70.net3", instances))
+    def test_gate_port_and_stack_nodes(self):
+        counted, stack = pd_current.classify(
+            ["xtop.xnand.net1", "xtop.y", "xtop.hold", "xtop.xnand.mid"], self.circuit())
+        self.assertEqual(counted, [("xtop.y", "gate"), ("xtop.hold", "port")])
+        self.assertEqual(stack, ["xtop.xnand.net1", "xtop.xnand.mid"])
+
+    def test_order_of_the_nodes_is_kept(self):
+        counted, stack = pd_current.classify(["xtop.hold", "xtop.y"], self.circuit())
+        self.assertEqual([node for node, _ in counted], ["xtop.hold", "xtop.y"])
+
+    def test_node_inside_a_device_model_is_left_out(self):
+        self.assertEqual(pd_current.classify(["xtop.xm1.di"], self.circuit()), ([], []))
+
+    def test_unknown_instance_fails(self):
+        with self.assertRaises(ValueError):
+            pd_current.classify(["xtop.xnone.net1"], self.circuit())
 
 
 class Supply(unittest.TestCase):
