@@ -22,7 +22,9 @@ module sar_logic (
     // reset synchronisers
     // Both chains clear at once and release on the second rising CLKB edge.
     // The wake-up chain is also held by a low BIASOK, so a dip restarts the
-    // count.
+    // count. The first stage takes its own released clear as data instead of
+    // a constant, so no kit tie cell (whose inner node rests on leakage alone)
+    // is needed.
     logic       frame_clear;
     logic       wake_clear;
     logic [1:0] frame_release;
@@ -35,11 +37,11 @@ module sar_logic (
 
     always_ff @(posedge CLKB or posedge frame_clear)
         if (frame_clear) frame_release <= 2'b00;
-        else             frame_release <= {frame_release[0], 1'b1};
+        else             frame_release <= {frame_release[0], ~frame_clear};
 
     always_ff @(posedge CLKB or posedge wake_clear)
         if (wake_clear) wake_release <= 2'b00;
-        else            wake_release <= {wake_release[0], 1'b1};
+        else            wake_release <= {wake_release[0], ~wake_clear};
 
     assign frame_run = frame_release[1];
     assign wake_run  = wake_release[1];
