@@ -1,18 +1,26 @@
 LOGIC := $(MAKE) --no-print-directory -f mk/logic.mk
+LAYOUT := $(MAKE) --no-print-directory -f mk/layout.mk
 SIGNOFF_CONFIG := signoff/sar_adc.toml
 
-.PHONY: all logic generated test dc_codes signoff clean
+.PHONY: all logic layout plots generated test dc_codes signoff clean
 
-all: logic generated
+all: logic layout generated
 
 logic:
 	@$(LOGIC) all
+
+# drawn cells, written to build/layout
+layout:
+	@$(LAYOUT) all
+
+plots:
+	@$(LAYOUT) plots
 
 # generated sources are committed; this rewrites them and fails if they were stale
 generated:
 	@python3 scripts/gen_cdac_array.py
 	@python3 scripts/gen_dc_codes_deck.py
-	@git diff --quiet -- cells/cdac_array.spice benches/dc_codes.sp 2>/dev/null \
+	@git diff --quiet -- cells/cdac_array.spice benches/dc_codes.sp benches/dc_codes_second.sp 2>/dev/null \
 		|| { echo "generated files differ from their generators"; git diff --stat; exit 1; }
 
 test: all
@@ -28,4 +36,31 @@ signoff: all
 
 clean:
 	@$(LOGIC) clean
+	@$(LAYOUT) clean
 	@rm -rf build/signoff
+
+# sweeps outside CI, recorded in doc/
+SWEEPS := sweeps/sweeps.toml
+CROSSINGS := ss_hot_low,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES := bootstrap_tracking cdac_settling cdac_span kickback comparator_decision comparator_memory \
+	opamp_loop ref_settling bias_startup
+
+.PHONY: dc_codes_second dc_codes_mismatch crossings supply_order vdda_late stress
+
+dc_codes_second: all
+	@signoff sim $(SWEEPS) dc_codes_second --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/dc_codes_second
+
+dc_codes_mismatch: all
+	@signoff sim $(SWEEPS) dc_codes --corner tt --samples 3 -j 4 --out build/signoff/dc_codes_mismatch
+
+crossings: all
+	@signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/signoff/crossings
+
+supply_order: all
+	@signoff sim $(SWEEPS) supply_order --corner ss_cold,ff_hot --at ramp=1e-6,1e-3 -j 4 --out build/signoff/supply_order
+
+vdda_late: all
+	@signoff sim $(SWEEPS) vdda_late --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/vdda_late
+
+stress: all
+	@signoff sim $(SWEEPS) stress_wakeup --corner ff_hot --at vdda_on=1e-9 --at stop=2.75e-6 --out build/signoff/stress

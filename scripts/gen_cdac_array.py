@@ -31,15 +31,6 @@ def main(path):
     for unit in range(DUMMIES):
         lines.append(f"xcd{unit} VSS VSS cap_cmim {UNIT}")
 
-    lines.append("")
-    lines.append("* top-plate wiring, 90 fF a side from the parasitic budget")
-    lines.append("xcwp TOPP VSS cparasitic c=90f")
-    lines.append("xcwn TOPN VSS cparasitic c=90f")
-    lines.append("")
-    lines.append("* bottom-plate wiring, 4 fF plus 1 fF a unit")
-    for side in "PN":
-        for group, units in GROUPS.items():
-            lines.append(f"xcw{side.lower()}{group} B{side}{group} VSS cparasitic c={4 + units}f")
     lines.append(".ends cdac_array")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
