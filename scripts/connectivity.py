@@ -119,3 +119,27 @@ class Hierarchy:
         if PORT in kinds:
             return PORT
         return DIFFUSION
+
+
+def hierarchical(prefix, net):
+    return net if net == "0" or not prefix else f"{prefix}.{net}"
+
+
+def flatten(circuit, scope=None, prefix="", nets=None):
+    """Every MOS of the hierarchy as (instance path, model, [drain, gate, source, bulk] node names)."""
+    devices = []
+    nets = nets or {}
+
+    def name(net):
+        return nets.get(net, hierarchical(prefix, net))
+
+    for instance, model, nodes in circuit.instances[scope]:
+        path = hierarchical(prefix, instance)
+        if model in MOS:
+            devices.append((path, model, [name(node) for node in nodes[:4]]))
+        elif model in circuit.ports:
+            ports = circuit.ports[model]
+            if len(ports) != len(nodes):
+                raise ValueError(f"{path}: {len(nodes)} nodes on {model}, which has {len(ports)} ports")
+            devices += flatten(circuit, model, path, {port: name(node) for port, node in zip(ports, nodes)})
+    return devices

@@ -23,6 +23,11 @@ COMMON_MODE_V = 0.8
 # +1, -1, +3, -3, ... so that every conversion follows a large step
 INPUTS_V = [sign * odd / 32 for odd in range(1, 16, 2) for sign in (1, -1)]
 
+# a second set off the 1/32 grid, with near-full-scale inputs after ones of the other sign
+SECOND_INPUTS_V = [v / 1000 for v in (487, -471, 455, -493, 23, -302, 311, -9,
+                                      203, -433, 129, -167, 371, -251, 67, -113)]
+INPUT_SETS = {"first": INPUTS_V, "second": SECOND_INPUTS_V}
+
 
 def frame_start_ns(frame):
     return FIRST_FRAME_NS + FRAME_NS * frame
@@ -33,8 +38,8 @@ def read_time_ns(frame):
     return frame_start_ns(frame + 1) + READ_DELAY_NS
 
 
-def stop_time_ns():
-    return read_time_ns(len(INPUTS_V) - 1) + 2.0
+def stop_time_ns(inputs_v=INPUTS_V):
+    return read_time_ns(len(inputs_v) - 1) + 2.0
 
 
 def code_from_levels(levels, vdd):
@@ -79,7 +84,7 @@ def linearity(inputs_v, codes):
     }
 
 
-def codes_from_waveform(path, vdd):
+def codes_from_waveform(path, vdd, inputs_v=INPUTS_V):
     scale, columns = read_wrdata(path)
     times = columns[scale]
     bits = [f"v(d{index})" for index in range(9, -1, -1)]
@@ -87,7 +92,7 @@ def codes_from_waveform(path, vdd):
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing)}")
     codes = []
-    for frame in range(len(INPUTS_V)):
+    for frame in range(len(inputs_v)):
         t = read_time_ns(frame) * 1e-9
         codes.append(code_from_levels([value_at(times, columns[name], t) for name in bits], vdd))
     return codes
@@ -95,13 +100,18 @@ def codes_from_waveform(path, vdd):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else float(sys.argv[1])
-    codes = codes_from_waveform(os.path.join(folder, "dc_codes.txt"), vdd)
-    for frame, (vin, code) in enumerate(zip(INPUTS_V, codes)):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    name = sys.argv[1] if len(sys.argv) > 1 else "first"
+    if name not in INPUT_SETS:
+        raise SystemExit(f"dccodes: no input set {name}")
+    inputs_v = INPUT_SETS[name]
+    waveform_file = "dc_codes.txt" if name == "first" else f"dc_codes_{name}.txt"
+    codes = codes_from_waveform(os.path.join(folder, waveform_file), vdd, inputs_v)
+    for frame, (vin, code) in enumerate(zip(inputs_v, codes)):
         ideal = vin / LSB_V + MID_CODE_CENTRE
         print(f"dccode {frame:2d} input {vin:+.5f} V code {code:4d} ideal {ideal:6.1f}")
-    for name, value in linearity(INPUTS_V, codes).items():
-        print(f"{name} = {value:.4f}")
+    for figure, value in linearity(inputs_v, codes).items():
+        print(f"{figure} = {value:.4f}")
 
 
 if __name__ == "__main__":
