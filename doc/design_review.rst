@@ -4,7 +4,8 @@ Design review
 The architecture was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below was worked as a concrete failing
 case, and the plan was changed before circuits were drawn. No limit was eased.
-A second reading of the plan added findings 8 to 10. The last column names the
+A second reading of the plan added findings 8 to 10, and the review of the
+first whole-macro landing added findings 11 to 15. The last column names the
 test or run that covers the finding, and says where that does not exist yet.
 
 .. list-table::
@@ -35,9 +36,8 @@ test or run that covers the finding, and says where that does not exist yet.
      - high
      - Only sg13_hv devices and passives sit on the gate node. The level
        shifter powers up with its output in power-down while VDD is absent.
-     - opamp_loop and bias_startup in CI. The supply-order run (VDDA first,
-       then VDD, largest sg13_lv terminal voltage recorded) is not built yet
-       and stays open.
+     - opamp_loop and bias_startup in CI, and the supply-order run outside
+       CI (make supply_order), recorded in the review runs.
    * - 3
      - READY counted frames only, so with VDDA absent or the bias stuck at
        zero current it rose while the references sat near 0 V, and a VDDA
@@ -45,8 +45,9 @@ test or run that covers the finding, and says where that does not exist yet.
      - high
      - bias_gen raises BIASOK once its current is established, the wake-up
        counter counts only while BIASOK is high, and READY falls with BIASOK.
-     - Logic testbench cases with BIASOK low and falling (Icarus, make test).
-       The wakeup run with VDDA 3 us late is not built yet and stays open.
+     - Logic testbench cases with BIASOK low and falling (Icarus, make test),
+       and the wake-up run with VDDA 3 us late outside CI (make vdda_late),
+       recorded in the review runs.
    * - 4
      - Clocks gated by PD in plain gates give runt pulses, and the comparator
        clock stays high through power-down with the preamplifier outputs
@@ -57,10 +58,8 @@ test or run that covers the finding, and says where that does not exist yet.
        RESET clears the frame state at once and is released through two
        flops.
      - pd_floating at every corner in CI and logic testbench cases of PD
-       inside a frame. pd_floating still counts the series-stack nodes inside
-       the kit's standard cells of the gate-level logic and is open. The
-       gate-level sweep of PD edges across CLKB edges is not built yet and
-       stays open.
+       inside a frame. The gate-level sweep of PD edges across CLKB edges is
+       not built yet and stays open.
    * - 5
      - In power-down FB and the op-amp's input-pair source lie between off
        devices and keep their starting level for tens of microseconds.
@@ -86,8 +85,9 @@ test or run that covers the finding, and says where that does not exist yet.
        devices, so rail-to-rail VDDA stays. An sg13_hv NMOS is drawn at L of
        0.6 um or more and a PMOS at 0.5 um or more wherever it sees all of
        VDDA.
-     - Drawn lengths in the cell files. Reading the largest sg13_hv terminal
-       voltage in the ff_hot transients is not done yet and stays open.
+     - Drawn lengths in the cell files, and the largest terminal voltages of
+       every device in a whole-macro wake-up at ff_hot (make stress),
+       recorded in the review runs.
    * - 8
      - Separate P and N followers for VREF1 with an ordinary 2 mV offset
        between them make code 512 about 0.85 LSB too wide and code 511 as
@@ -119,3 +119,49 @@ test or run that covers the finding, and says where that does not exist yet.
        model is to take the measured tracking error.
      - bootstrap_tracking at every corner in CI. The model's tracking term
        is not built yet and is listed as pending.
+   * - 11
+     - The comparator remembers its last decision. At ss_cold a decision
+       took -0.052 mV as high after a high decision and +0.055 mV as low
+       after a low one.
+     - low
+     - The hold latch loaded the latch nodes with its state. It is now set
+       through inverters (0.01 to 0.014 LSB on the extracted comparator).
+     - comparator_memory row (at most 0.1 LSB) at every corner in CI, on the
+       extracted comparator.
+   * - 12
+     - ready_error_lsb was 1 at ff_hot, exactly at the limit, with the
+       settled code read two frames after READY and the input on a
+       transition.
+     - medium
+     - The settled code is read five frames (1 us) after READY, and the
+       bench prints the VREF1 error of the READY frame's sampling instant as
+       a code error at that input (0.002 LSB at ff_hot), so the count of six
+       frames stays.
+     - wakeup at every corner in CI.
+   * - 13
+     - pd_floating counted the series-stack nodes inside kit cells, which
+       reach no gate, so the row could never be met and hid the nodes that
+       matter.
+     - medium
+     - The row counts floating nodes that reach a gate or a block port, read
+       from the netlists as simulated. Nodes that reach only diffusions are
+       printed apart as stack_nodes. The recount found the inner node of a
+       kit tie cell, which the logic no longer needs.
+     - pd_current at every corner in CI, unit tests of both kinds of node.
+   * - 14
+     - Run files of a signoff trial were committed under build/.
+     - low
+     - Removed from the repository.
+     - The before-stop checklist flags tracked files under build/.
+   * - 15
+     - The whole-macro dc_codes deck stopped with "timestep too small" at
+       ss_cold with another input set, while the sampling switch's pg nodes
+       sat 0.07 to 0.21 V below VSS.
+     - high
+     - pg is tied to the input, the gate is lifted from VDD before the boost
+       capacitor is connected, and the bottom-plate switch is timed by the
+       gate level, so no switch node goes more than about 50 mV beyond its
+       rails.
+     - switch_below_vss and switch_above_vdd rows at every corner in CI, and
+       dc_codes with a second input set at every corner (make
+       dc_codes_second), recorded in the review runs.

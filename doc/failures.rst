@@ -143,3 +143,70 @@ Wake-up run stopped during a decision
    nodes of the comparator, the sampling switch, the drivers and the level
    shifter had no wire load at all. Each got its estimated load of 0.3 to
    1 fF, and the run completes.
+
+Tie cell node left to leakage
+   Once pd_floating counted only nodes that reach a gate or a block port, one
+   node was left at ss_cold: the inner node of the kit's sg13g2_tiehi, which
+   fed the first stage of both reset synchronisers. A diode-connected NMOS
+   and the gate of a PMOS are all that it reaches, so only leakage sets its
+   level and it kept 0.18 to 0.30 V from its start after 0.5 us at -20 C. The
+   first stages now take their own released clear as data, and the logic
+   needs no tie cell.
+
+Array pattern clumped the MSB group
+   The first placement of the array dealt the groups outward by radius, which
+   clumped group 9 on one side of each half and gave about 30 times the
+   gradient error of the pattern that was kept. The kept pattern was found by
+   a search that weights second- and fourth-order gradients by each group's
+   weight, and the layout script checks its counts and point symmetry.
+
+Bottom-plate tracks coupled the groups
+   The first routing gave every column nine Metal4 tracks at 0.5 um pitch, so
+   groups 9 to 6 carried 146, 148, 94 and 67 fF of bottom-plate load, mostly
+   from neighbouring tracks under other groups' plates. Each column now holds
+   only the tracks of its own groups, on Metal3 at the widest spacing, and the
+   unit pitch grew from 5.4 x 5.8 to 6.0 x 6.4 um (73, 64, 41 and 30 fF).
+
+Comparator remembered its last decision
+   The threshold moved by up to 0.13 mV (0.13 LSB) toward the previous
+   decision at ss_cold. The output hold latch was driven from the latch nodes
+   lp and ln directly, so its state loaded them unequally. Inverters now
+   isolate lp and ln, and a NAND hold latch is set by their outputs
+   (0.002 to 0.026 LSB on the schematic).
+
+Comparator threshold at rest read as an offset
+   The operating point leaves a hold latch midway between its states, and
+   while it hung on lp and ln the first evaluation showed offsets of 0.5 to
+   2.5 mV. The isolation above removed this, and the memory bench notes it.
+
+Drawn comparator offset and decision time
+   The first extraction had -1.7 mV of systematic offset, because the lp and
+   ln verticals had unequal neighbours, and took 6.7 ns to decide at ss_cold,
+   because the latch nets ran the full height of the block (20 fF on lp and
+   ln). The latch nets now cross the axis in their own gap with every gate
+   facing it (9 fF), the latch devices are twice as wide, and the integrating
+   capacitors shrank from 5 to 3.6 um square so that fn and fp keep their
+   schematic capacitance (3.88 ns at ss_cold, extracted).
+
+Sampling switch nodes below VSS
+   At ss_cold the pg node of the sampling switch followed cbb to -0.21 V at
+   turn-off, which kept xmtop on, so the gate hung at 0.17 V and the boost
+   capacitor sagged. At turn-on the gate drew its charge from the boost
+   capacitor while cbb floated, pulling cbb to -0.30 V. pg is now tied to the
+   input, xmpre lifts the gate from VDD first, and the bottom-plate switch
+   xmcb is timed by the gate level (gs, gl). The worst excursion fell from 296
+   to 51 mV at ss_cold.
+
+Sample dragged at turn-off
+   The gate discharge drained the boost capacitor through xmtop, and cbb
+   pulled the input and the top plate down while the switch was still on.
+   The held samples were 0.33 to 0.49 LSB off a straight line and remembered
+   the previous sample. xmtop was narrowed to 0.5 um against a 0.6 um xmpu,
+   and cbb is released only once the gate is low (at most 0.15 LSB).
+
+Sampling switch on-resistance spread
+   The spread over 0.55 to 1.05 V was 42, 105 and 22 ohm at tt, ss_cold and
+   ff_hot against 20 ohm, from the body effect. A 300 fF boost capacitor alone
+   gave 39.7 ohm at ss_cold, and the main device in an isolated p-well whose
+   bulk follows the input alone gave 27.3 ohm. Both together give 4.3, 8.5
+   and 3.0 ohm.

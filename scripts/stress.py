@@ -95,12 +95,14 @@ def terminal_stress(devices, names, values):
 
     results = []
     for path, model, (drain, gate, source, bulk) in devices:
-        gate_v, other = max((largest(gate, other), other) for other in (source, drain, bulk))
+        # an inverted channel shields the oxide from the bulk, so VGB is reported apart
+        gate_v, other = max((largest(gate, other), other) for other in (source, drain))
         results.append({
             "device": path, "model": model,
             "gate_v": gate_v, "gate_at": instant(gate, other, gate_v),
             "drain_source_v": largest(drain, source),
             "junction_v": max(largest(drain, bulk), largest(source, bulk)),
+            "gate_bulk_v": largest(gate, bulk),
         })
     return results
 
@@ -129,10 +131,12 @@ def main():
     for model, result in sorted(worst.items()):
         drain = max(r["drain_source_v"] for r in results if r["model"] == model)
         junction = max(r["junction_v"] for r in results if r["model"] == model)
+        gate_bulk = max(r["gate_bulk_v"] for r in results if r["model"] == model)
         print(f"worst {model} {result['device']} gate {result['gate_v']:.3f} V at {result['gate_at'] * 1e9:.1f} ns")
         print(f"{model}_gate_v = {result['gate_v']:.4f}")
         print(f"{model}_drain_source_v = {drain:.4f}")
         print(f"{model}_junction_v = {junction:.4f}")
+        print(f"{model}_gate_bulk_v = {gate_bulk:.4f}")
     print(f"devices_over_gate_limit = {len(over)}")
     print(f"devices_checked = {len(results)}")
 

@@ -55,7 +55,7 @@ xcready ready 0 cparasitic c=5f
 
 .control
 tran 0.5n $&stop_time
-meas tran ready_before_vdda max v(ready) from=0.3u to=$&vdda_up
+meas tran ready_before_vdda max v(ready) from=0 to=$&vdda_up
 meas tran vref1_at_vdda find v(xadc.vref1) at=$&vdda_up
 set wr_singlescale
 set wr_vecnames

@@ -54,8 +54,11 @@ class Stress(unittest.TestCase):
         self.assertAlmostEqual(first["gate_v"], 1.4)
         self.assertAlmostEqual(first["gate_at"], 1e-9)
         self.assertAlmostEqual(first["drain_source_v"], 1.2)
+        self.assertAlmostEqual(first["gate_bulk_v"], 1.4)
         self.assertAlmostEqual(second["gate_v"], 3.3)
         self.assertAlmostEqual(second["junction_v"], 3.3)
+        self.assertAlmostEqual(second["gate_bulk_v"], 3.3)
+
 
     def test_negative_gate_counts_as_its_size(self):
         rows = [(0.0, -1.8, 0.0, 0.0), (1e-9, 0.0, 0.0, 0.0)]
