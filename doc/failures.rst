@@ -210,3 +210,12 @@ Sampling switch on-resistance spread
    gave 39.7 ohm at ss_cold, and the main device in an isolated p-well whose
    bulk follows the input alone gave 27.3 ohm. Both together give 4.3, 8.5
    and 3.0 ohm.
+
+Group time constant at the hot low-supply crossings
+   At ss with 1.08 V and 85 C the slowest bottom-plate time constant was
+   0.68 ns (0.52 ns at ff with 1.08 V and 85 C) against the 0.5 ns budget,
+   while the top-plate residual 6.5 ns after the MSB switch stayed at
+   0.041 LSB. Widening the group 9 switches by half and group 8 by a third
+   made the pull-down slower (0.77 ns), because the same driver then charges
+   a larger gate, and left the rising edge at 0.68 ns, which the follower's
+   output impedance sets. The change was not kept.
