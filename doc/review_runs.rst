@@ -1,0 +1,242 @@
+Review runs
+===========
+
+These runs stand outside CI because each takes minutes to an hour of CPU. They
+are make targets over sweeps/sweeps.toml, which adds the crossing corners and
+the long benches to the sign-off configuration. Every figure below comes from
+the schematic with the drawn comparator and capacitor array extracted, unless
+the run says otherwise. The runs were made on 2026-12-23 from the state of the
+design that landed with this file.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+``make crossings`` runs each block's shortest bench at the five crossings that
+the CI corners leave out. Passives follow the process (worst case with ss, best
+case with ff) except in the last two columns, where they are set against it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (figure, limit)
+     - ss, 1.08 V, 3.0 V, 85 C
+     - ff, 1.08 V, 3.0 V, 85 C
+     - ff, 1.32 V, 3.6 V, -20 C
+     - ss_cold, passives bcs
+     - ff_hot, passives wcs
+   * - bootstrap_tracking (SNDR, 65 dB)
+     - 92.8
+     - 88.1
+     - 87.3
+     - 90.3
+     - 89.2
+   * - bootstrap_tracking (Ron spread, 20 ohm)
+     - 7.9
+     - 6.4
+     - 2.6
+     - 10.7
+     - 2.5
+   * - cdac_settling (group tau, 0.5 ns)
+     - 0.68, missed
+     - 0.52, missed
+     - 0.27
+     - 0.42
+     - 0.45
+   * - cdac_settling (residual, 0.25 LSB)
+     - 0.041
+     - 0.006
+     - 0.004
+     - 0.012
+     - 0.021
+   * - cdac_span (span, 1.0 Vpp)
+     - 1.121
+     - 1.112
+     - 1.113
+     - 1.113
+     - 1.121
+   * - kickback (per decision, 0.25 LSB)
+     - 0.002
+     - 0.029
+     - 0.014
+     - 0.001
+     - 0.025
+   * - comparator_decision (4 ns)
+     - 3.40
+     - 1.79
+     - 1.36
+     - 3.79
+     - 1.51
+   * - comparator_memory (0.1 LSB)
+     - 0.014
+     - 0.014
+     - 0.014
+     - 0.018
+     - 0.010
+   * - opamp_loop (phase margin, 55 deg)
+     - 75.1
+     - 74.1
+     - 76.2
+     - 74.9
+     - 76.2
+   * - bias_startup (1 us)
+     - 0.165
+     - 0.136
+     - 0.117
+     - 0.133
+     - 0.145
+
+Every block works at every crossing. The slowest bottom-plate time constant
+misses its 0.5 ns budget at both hot low-supply crossings, while the top-plate
+residual that the budget protects stays below 0.05 LSB. A wider switch made the
+pull-down slower (doc/failures.rst), so the case is listed in signoff/pending.
+The kickback_mismatch samples also ran at each crossing, since --corner
+overrides a row's own corners, and are not read here.
+
+Second set of DC inputs
+-----------------------
+
+``make dc_codes_second`` converts 16 inputs off the 1/32 V grid on the whole
+macro, with near-full-scale inputs after ones of the other sign (+487, -471,
++455, -493, +23, -302, +311, -9, +203, -433, +129, -167, +371, -251, +67 and
+-113 mV). Every corner ran through without a stop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - INL (LSB)
+     - Gain error
+     - CPU
+   * - tt
+     - 964 74 934 53 533 231 800 503 700 109 631 356 856 278 574 406
+     - 0.42
+     - -9.3 %
+     - 637 s
+   * - ss_cold
+     - 961 77 932 56 533 232 799 503 699 112 631 357 854 280 573 407
+     - 0.62
+     - -9.8 %
+     - 659 s
+   * - ff_hot
+     - 967 71 937 50 533 229 802 503 701 106 632 355 859 277 574 406
+     - 0.52
+     - -8.6 %
+     - 600 s
+
+The gain error follows from the span of the drawn array (1.11 to 1.12 Vpp in
+cdac_span), which is wider than the 1.0 Vpp input because the extracted
+top-plate parasitic is 20 fF a side instead of the budgeted 160 fF.
+
+Supply order
+------------
+
+``make supply_order`` ramps VDDA with VDD at 0, then ramps VDD with PD and
+RESET following it, on the whole macro with the gate-level logic, and reads the
+largest terminal voltage of every device (scripts/stress.py). These runs were
+made before the last revision of the sampling switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VDDA ramp
+     - PDH with VDD absent
+     - Largest sg13_lv VGS / VDS
+     - Largest sg13_hv VGS
+   * - ss_cold, 1 us
+     - 3.0 V (power-down)
+     - 1.08 / 1.10 V
+     - 3.00 V
+   * - ff_hot, 1 us
+     - 3.6 V (power-down)
+     - 1.32 / 1.32 V
+     - 3.61 V
+   * - ff_hot, 1 ms
+     - 3.6 V (power-down)
+     - 1.32 / 1.32 V
+     - 3.60 V
+   * - ss_cold, 1 ms
+     - not reached
+     -
+     -
+
+The level shifter comes up in power-down in every run that reached the end of
+the VDDA ramp, the follower gate stays at 0 V, and no sg13_lv device sees more
+than its supply. The 1 ms runs do not complete (signoff/pending).
+
+Late VDDA
+---------
+
+``make vdda_late`` wakes the macro with VDDA arriving 3 us after PD falls, with
+a +15/32 V input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest READY before VDDA
+     - VREF1 when VDDA is up
+     - Wake-up
+     - First READY code against settled
+     - CPU
+   * - tt
+     - 0.06 uV
+     - 20 mV
+     - 4.36 us
+     - 0 LSB
+     - 1272 s
+   * - ss_cold
+     - 0.001 uV
+     - 19 mV
+     - 4.56 us
+     - 0 LSB
+     - 1397 s
+   * - ff_hot
+     - 4.6 uV
+     - 14 mV
+     - 4.36 us
+     - 0 LSB
+     - 1235 s
+
+READY stays low until the references are up and then follows the normal count.
+
+Terminal voltages at ff_hot
+---------------------------
+
+``make stress`` runs a whole-macro wake-up at ff_hot (VDDA up in 0.1 us
+during power-down, PD falling at 0.3 us, conversions to 2.75 us) and reads the
+largest voltage between gate and channel, drain and source, and each junction
+of all 638 devices of the analog blocks and clock gates. The limits are those
+of the SG13G2 Process Specification, Rev. 1.2, sections 2.1 and 2.2 (sg13_lv:
+VGS at most 1.65 V, drain breakdown at least 2.0 V) and sections 2.4 and 2.5
+(sg13_hv: VGS at most 3.3 V at the drawn lengths), with VDDA of 3.6 V on
+sg13_hv devices accepted as in finding 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - Gate to channel
+     - Drain to source
+     - Gate to bulk
+   * - sg13_lv_nmos
+     - 1.63 V (xsamplep.xmpre)
+     - 1.69 V
+     - 2.26 V
+   * - sg13_lv_pmos
+     - 1.45 V
+     - 1.50 V
+     - 1.45 V
+   * - sg13_hv_nmos
+     - 4.22 V (xbias.xmstart, 301.9 ns)
+     - 3.72 V
+     - 3.72 V
+   * - sg13_hv_pmos
+     - 3.96 V (level shifter pull-ups)
+     - 4.21 V
+     - 3.96 V
+
+Every sg13_lv device stays within 1.65 V gate to channel. The 2.26 V gate to
+bulk belongs to the boosted gates of the sampling switch, whose channel is
+formed while the gate is high. 98 sg13_hv devices exceed 3.6 V for under a
+nanosecond at PD and switch edges, which is listed in signoff/pending.
