@@ -24,38 +24,69 @@ macro.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with kit
-devices, junction areas and estimated wire loads, and names the bench that made it.
-
-The figures are those of the whole `signoff run` in .ci/run on 2026-12-23 (its
-spec/values.csv), at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V,
--20 C, worst-case passives) and ff_hot (1.32 V, 3.6 V, 85 C, best-case passives).
+The comparator and the capacitor array are simulated from their extracted
+layouts (capacitance only) in every bench of the macro. The other blocks are
+schematics with kit devices, junction areas and estimated wire loads. The
+Source column says which blocks a figure rests on. The figures are those of the
+whole `signoff run` of .ci/run on a clean clone on 2026-12-23 (its
+spec/values.csv), at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V,
+3.0 V, -20 C, worst-case passives) and ff_hot (1.32 V, 3.6 V, 85 C, best-case
+passives).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| DC codes, worst distance from the best-fit line | dc_codes | 2 LSB | 0.36 | 0.45 | 0.58 | schematic |
-| Gain error against the 1.0 Vpp span (reported) | dc_codes | none | -5.72 % | -6.10 % | -5.36 % | schematic |
-| Systematic offset (reported) | dc_codes | none | 0 LSB | 0 LSB | 0.06 LSB | schematic |
-| Comparator offset, sigma of 20 mismatch samples (reported) | comparator_offset | none | 3.07 mV | | | schematic |
-| Kickback per decision | kickback | 0.25 LSB | 0.005 | 0.001 | 0.030 | schematic (the row asks for the extracted layout) |
-| Wake-up, PD falling to READY | wakeup | 2 us | 1.36 | 1.36 | 1.36 | schematic |
-| First READY code against the settled code | wakeup | 1 LSB | 0 | 0 | 1 | schematic |
-| Power-down current, both rails | pd_current | 5 uA | | | 2.46 | schematic, gate-level logic |
-| Nodes whose power-down level follows their start | pd_current | 0 | 209 | 329 | 111 | schematic, gate-level logic, all inside kit standard cells |
-| Power at 5 MS/s, both rails (VDD 0.38 mW, VDDA 0.14 mW) | power | 1.0 mW | 0.52 | | | schematic, gate-level logic |
+| DC codes, worst distance from the best-fit line | dc_codes | 2 LSB | 0.45 | 0.52 | 0.29 | extracted core, schematic rest |
+| Gain error against the 1.0 Vpp span (reported) | dc_codes | none | -9.23 % | -9.83 % | -8.60 % | extracted core, schematic rest |
+| Systematic offset (reported) | dc_codes | none | 0 LSB | -0.13 LSB | 0 LSB | extracted core, schematic rest |
+| Comparator offset, sigma of 20 mismatch samples (reported) | comparator_offset | none | 3.69 mV | | | extracted comparator |
+| Kickback per decision | kickback | 0.25 LSB | 0.005 | 0.001 | 0.029 | extracted comparator and array, schematic switch |
+| Kickback, worst of 10 mismatch samples | kickback | 0.25 LSB | 0.005 | | | extracted comparator and array, schematic switch |
+| Comparator threshold shift after a large decision | comparator_memory | 0.1 LSB | 0.014 | 0.014 | 0.010 | extracted comparator |
+| Comparator decision for 0.25 LSB at 0.5 V common mode | comparator_decision | 4 ns | 2.07 | 3.88 | 1.46 | extracted comparator |
+| Array span with comparator and switch loads | cdac_span | 1.0 Vpp | 1.117 | 1.121 | 1.113 | extracted array |
+| Wake-up, PD falling to READY | wakeup | 2 us | 1.36 | 1.36 | 1.36 | extracted core, schematic rest |
+| First READY code against the code 1 us later | wakeup | 1 LSB | 0 | 0 | 0 | extracted core, schematic rest |
+| Power-down current, both rails | pd_current | 5 uA | | | 2.48 | gate-level logic |
+| Power-down nodes that follow their start and reach a gate or port | pd_current | 0 | 0 | 0 | 0 | gate-level logic |
+| Power at 5 MS/s, both rails | power | 1.0 mW | 0.53 | | | gate-level logic |
 | Reference loop phase margin | opamp_loop | 55 deg | 75.7 | 76.5 | 74.6 | schematic |
 | Bias start-up to 5 % of the final current | bias_startup | 1.0 us | 0.14 | 0.15 | 0.13 | schematic |
-| Comparator input noise, estimated from .noise (stretch) | comparator_noise | 200 uV | 168 | 124 | 235 | schematic |
-| Slowest bottom-plate time constant | cdac_settling | 0.5 ns | 0.40 | 0.45 | 0.38 | schematic |
-| Top-plate residual 6.5 ns after the MSB switch | cdac_settling | 0.25 LSB | 0.014 | 0.025 | 0.006 | schematic |
-| Tracking SNDR of the sampling switch near Nyquist | bootstrap_tracking | 65 dB | 79.3 | 83.8 | 74.5 | schematic |
-| On-resistance spread over 0.55 to 1.05 V | bootstrap_tracking | 20 ohm | 42 | 105 | 22 | schematic |
+| Comparator input noise, estimated from .noise (stretch) | comparator_noise | 200 uV | 174 | 125 | 241 | extracted comparator |
+| Slowest bottom-plate time constant | cdac_settling | 0.5 ns | 0.42 | 0.47 | 0.40 | extracted array |
+| Top-plate residual 6.5 ns after the MSB switch | cdac_settling | 0.25 LSB | 0.015 | 0.027 | 0.005 | extracted array |
+| Tracking SNDR of the sampling switch near Nyquist | bootstrap_tracking | 65 dB | 90.3 | 93.3 | 86.9 | extracted array |
+| On-resistance spread over 0.55 to 1.05 V | bootstrap_tracking | 20 ohm | 4.3 | 8.5 | 3.0 | extracted array |
+| Sampling switch node below VSS | bootstrap_rails | 100 mV | 35 | 52 | 35 | schematic switch |
+| Unboosted switch node above VDD | bootstrap_rails | 100 mV | 42 | 53 | 23 | schematic switch |
+| Largest VGS or VDS in the switch | bootstrap_rails | 1.65 V | 1.17 | 1.30 | 1.15 | schematic switch |
+| Held samples against their best-fit line | bootstrap_rails | 0.25 LSB | 0.09 | 0.06 | 0.14 | extracted array |
 | VREF1 error 6.5 ns after the MSB group draws its charge | ref_settling | 0.24 mV | 0.100 | 0.087 | 0.118 | schematic |
+
+pd_current counts a node as floating when its power-down level follows its
+starting level and it reaches a MOS gate or a block port (the kit cells' pins
+included), read from the netlists as simulated. Nodes that reach only the
+diffusions of off devices, such as the series-stack nodes inside the kit's
+standard cells, cannot turn anything on and are printed apart as stack_nodes
+(98 to 318 at the three corners).
+
+The gain error is larger than with the estimated loads because the drawn
+array's top-plate parasitic is 20 fF a side instead of the budgeted 160 fF, so
+the span is 1.12 Vpp and the 1.0 Vpp input uses about 90 % of the codes.
+
+Under mismatch (make dc_codes_mismatch, three fixed-seed samples at tt, about
+1030 to 1070 s of CPU each) the 16 DC inputs give INL of 0.49 to 0.89 LSB and
+offsets of -2.6 to +3.2 LSB:
+
+| Run | Codes of +1, -1, +3, -3, ... +15, -15 /32 V | INL |
+|---|---|---|
+| nominal | 541 482 599 424 657 366 715 308 773 250 831 192 889 134 947 76 | 0.45 |
+| sample 1 | 538 480 596 422 654 364 711 306 770 247 828 190 886 132 944 74 | 0.89 |
+| sample 2 | 544 485 603 427 662 368 720 309 779 250 838 191 897 133 955 74 | 0.49 |
+| sample 3 | 540 481 599 422 657 364 715 305 774 247 832 188 891 130 949 71 | 0.86 |
 
 The model rows (model agreement, DNL, SNDR, SFDR) and the logic rows (testbench
 around the model, reset test, flow) have no bench yet and are listed in
-signoff/pending, with the two open rows above (power-down nodes inside the kit's
-standard cells, and the sampling switch's on-resistance spread).
+signoff/pending with the other open items.
 
 ## Pins
 
@@ -93,6 +124,44 @@ standard cells, and the sampling switch's on-resistance spread).
 The two followers drive one VREF1 node, so both arrays switch from the same
 reference and a follower offset cannot open a mid-scale step.
 
+## Layout
+
+The comparator and the capacitor array are drawn by klayout.db scripts with
+the kit's PCells (layout/comparator.py, layout/cdac_array.py), which `make
+layout` runs into build/layout. Each has its own configuration of kind analog
+(signoff/comparator.toml, signoff/cdac_array.toml) with zero DRC errors, an
+LVS match and one row on the block alone, and signoff/sar_adc.toml gives both
+their layout, so every bench of the macro simulates their extraction.
+
+![capacitor array](doc/cdac_array_layout.png)
+
+The array places 14 x 13 units of 3.6 um square on a 6.0 x 6.4 um pitch
+(87 x 101 um). Side P fills the left half and side N is its mirror image. Each
+group of two or more units is point-symmetric about the centre of its half,
+and the single units of groups 4 to 1 sit on the middle cells. A ring of
+dummies with both plates on VSS surrounds the field. Every top plate has the
+same TopVia2 and TopMetal2 strap segment to TOPP or TOPN, and each column holds
+Metal3 tracks for its own groups only, at the widest spacing, so the bottom
+plates couple little to each other. Each unit stays its own cap_cmim in the
+extraction, and the groups agree within 0.17% per unit.
+
+| Figure (extracted, tt) | Value | Budget |
+|---|---|---|
+| Unit capacitance | 20.3 fF | 20 fF |
+| Top-plate parasitic to VSS and the other side | 20.4 fF a side, 1.55% of the array | 160 fF, 12% |
+| Span with comparator input and switch output as loads (cdac_span) | 1.117 Vpp | at least 1.0 Vpp |
+| Bottom-plate load of groups 9 to 6 | 73, 64, 41, 30 fF | |
+
+![comparator](doc/comparator_layout.png)
+
+The comparator (971 um2) is mirrored about the horizontal axis, with each net's
+partner in the other half. The input row interdigitates the two 5 um fingers of
+each input device and the 2.5 um fingers of the kickback dummies about a common
+centroid, and INP, INN, fn and fp swap tracks where they cross the axis. The
+extracted wiring on INP and INN is 14.2 fF each (0.002 fF apart), on fn and fp
+18.0 and 17.8 fF, and on the latch nodes 9.0 fF each. The systematic offset of
+the extraction is 0.15 mV at 0.8 V common mode.
+
 ## Setting up and running
 
 The project uses the tools of this machine (ngspice 45, Verilator, Yosys with
@@ -108,6 +177,19 @@ make test        # builds the logic, then runs the unit tests and the logic test
 `make dc_codes` takes about 10 minutes of one core. `make signoff` runs the whole
 sign-off, which CI (.ci/run) also runs.
 
+The runs that are too long for CI are make targets over sweeps/sweeps.toml,
+which adds the crossing corners and the long benches to the sign-off
+configuration. Their results are in doc/review_runs.rst.
+
+| Target | Run |
+|---|---|
+| `make crossings` | each block's shortest bench at the five crossings of the specification's ranges |
+| `make dc_codes_second` | 16 DC inputs of a second set at every corner |
+| `make dc_codes_mismatch` | dc_codes under three fixed-seed mismatch samples at tt |
+| `make supply_order` | VDDA ramped over 1 us and 1 ms with VDD absent, then VDD |
+| `make vdda_late` | wake-up with VDDA 3 us late |
+| `make stress` | largest terminal voltages in a whole-macro wake-up at ff_hot |
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges every row of the
@@ -119,23 +201,17 @@ reason.
 ## CPU time
 
 Each ngspice run uses one thread. The table gives the analysis time that ngspice
-reports (rusage) for each bench in the whole `signoff run` of .ci/run on
-2026-12-23, where eight jobs shared the machine's eight logical cores, so each
-figure is higher than on a quiet core.
+reports for each bench in the whole `signoff run` of .ci/run on a clean clone
+on 2026-12-23, where eight jobs shared the machine's eight cores with three
+more whole-macro runs of make dc_codes_mismatch, so each figure is higher than
+on a quiet core.
 
 | Bench | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| dc_codes (whole macro, cosimulated logic) | 3.29 us | 849 s | 856 s | 790 s |
-| wakeup (whole macro, cosimulated logic) | 2.75 us | 639 s | 679 s | 591 s |
-| pd_current (whole macro, gate-level logic, three runs) | 3 x 0.5 us | 424 s | 439 s | 417 s |
-| power (whole macro, gate-level logic) | 0.875 us | 479 s | | |
-| bootstrap_tracking | 12.85 us | 47 s | 48 s | 43 s |
-| cdac_settling | 50 ns | 22 s | 22 s | 23 s |
-| ref_settling, bias_startup, kickback, opamp_loop, comparator_noise | | 1 to 9 s each | | |
+| dc_codes (whole macro, cosimulated logic) | 3.29 us | 1031 s | 1021 s | 990 s |
+| wakeup (whole macro, cosimulated logic) | 2.75 us | 782 s | 787 s | 745 s |
+| pd_current (whole macro, gate-level logic, three runs) | 3 x 0.5 us | 453 s | 589 s | 469 s |
+| power (whole macro, gate-level logic) | 0.875 us | 565 s | | |
+| kickback, comparator_memory, bootstrap_rails | | 1 to 9 s each | | |
 
-On a quiet core the whole macro with the cosimulated logic takes 151 s per
-simulated microsecond (dc_codes at tt, 496 s for 3.29 us in a `signoff sim` run
-with two other simulations on the machine), within the 3 minutes per microsecond
-that CI needs. Under the eight parallel jobs of CI the same bench takes 258 s per
-microsecond. That CI run took 1032 s of wall time, and the next run of .ci/run, with
-the same benches and figures, took 895 s.
+That CI run took 1180 s of wall time.
