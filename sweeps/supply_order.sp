@@ -10,13 +10,13 @@ sar_adc supply order, VDDA first with VDD absent, then VDD
 .param ramp=1u
 .param vdda_start=0.1u
 .param vdd_start={vdda_start + ramp + 2u}
-.param stop={vdd_start + 3u}
+.param stop={vdd_start + 15u}
 .csparam stop_time={stop}
 .csparam vdda_up={vdd_start - 0.1u}
 .csparam step_time={max(ramp/200, 5n)}
 
 * supplies
-vdd vdd 0 pwl(0 0 {vdd_start} 0 {vdd_start + 1u} {vdd})
+vdd vdd 0 pwl(0 0 {vdd_start} 0 {vdd_start + 10u} {vdd})
 vdda vdda 0 pwl(0 0 {vdda_start} 0 {vdda_start + ramp} {vdda})
 
 * clocks idle, controls on the core supply
@@ -24,9 +24,9 @@ vclkb clkb_source 0 0
 rclkb clkb_source clkb 50
 vclks clks_source 0 0
 rclks clks_source clks 50
-vpd pd_source 0 pwl(0 0 {vdd_start} 0 {vdd_start + 1u} {vdd})
+vpd pd_source 0 pwl(0 0 {vdd_start} 0 {vdd_start + 10u} {vdd})
 rpd pd_source pd 1k
-vreset reset_source 0 pwl(0 0 {vdd_start} 0 {vdd_start + 1u} {vdd})
+vreset reset_source 0 pwl(0 0 {vdd_start} 0 {vdd_start + 10u} {vdd})
 rreset reset_source reset 1k
 
 * reference and inputs from the column stage, already up
