@@ -6,7 +6,7 @@ xtail tail CLK VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * Each input device is two fingers of 5 um, drawn as a cross-coupled quad with the other input.
 * 0.4 um sits near the lowest threshold, and 4 um2 per device serves offset and noise within the
 * 40 fF input budget.
-xinp1 fn INP tail VSS sg13_lv_nmos w=5u l=0.4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xinp1 fn INP tail VSS sg13_lv_nmos w=5u l=0.4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ two 5 um fingers interdigitated with xinn, 0.4 um near the lowest threshold, 4 um2 for offset and noise
 xinp2 fn INP tail VSS sg13_lv_nmos w=5u l=0.4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xinn1 fp INN tail VSS sg13_lv_nmos w=5u l=0.4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xinn2 fp INN tail VSS sg13_lv_nmos w=5u l=0.4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -17,7 +17,7 @@ xresettail tail CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 * integrating loads
 * About 20 fF each. With the drawn wiring and the devices on it, each integrator node carries about
 * 55 fF, which sets the integration time and so the noise.
-xcintn fn VSS cap_cmim w=3.6u l=3.6u
+xcintn fn VSS cap_cmim w=3.6u l=3.6u $ about 20 fF, with the drawn wiring near the former 38 fF on fn, sets the integration time
 xcintp fp VSS cap_cmim w=3.6u l=3.6u
 
 * kickback dummies
@@ -25,7 +25,7 @@ xcintp fp VSS cap_cmim w=3.6u l=3.6u
 * overlaps and, once fn falls into triode, its half channel match the gate-drain capacitance of the
 * input device, so the differential charge returns in antiphase. It is drawn as two 2.5 um fingers,
 * one in each row of the quad.
-xdummyp1 fp INP fp VSS sg13_lv_nmos w=2.5u l=0.4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xdummyp1 fp INP fp VSS sg13_lv_nmos w=2.5u l=0.4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ two 2.5 um fingers, half of xinp, at both ends of the input row
 xdummyp2 fp INP fp VSS sg13_lv_nmos w=2.5u l=0.4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xdummyn1 fn INN fn VSS sg13_lv_nmos w=2.5u l=0.4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xdummyn2 fn INN fn VSS sg13_lv_nmos w=2.5u l=0.4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
