@@ -33,12 +33,15 @@ rref4 ref4_source ref4 4k
 xarray topp topn ref1 ref1 ref1 ref1 ref1 ref1 ref2 ref3 ref4 ref1 ref1 ref1 ref1 ref1 ref1 ref2 ref3 ref4 0 cdac_array
 
 .control
-save v(vdd) v(vinp) v(vinn) v(topp) v(topn)
+save v(vdd) v(sample) v(pd) v(vinp) v(vinn) v(topp) v(topn)
 + v(xswitchp.pdb) v(xswitchp.offb) v(xswitchp.mid) v(xswitchp.on) v(xswitchp.cbt) v(xswitchp.cbb)
 + v(xswitchp.gate) v(xswitchp.ng) v(xswitchp.pg) v(xswitchp.gs) v(xswitchp.gl)
 + v(xswitchn.pdb) v(xswitchn.offb) v(xswitchn.mid) v(xswitchn.on) v(xswitchn.cbt) v(xswitchn.cbb)
 + v(xswitchn.gate) v(xswitchn.ng) v(xswitchn.pg) v(xswitchn.gs) v(xswitchn.gl)
 tran 0.1n 860n
+
+* every node of both switches over the whole run, for the terminal voltages of each device
+write bootstrap_rails.raw
 
 * lowest internal node
 let lowest_p = min(min(min(min(v(xswitchp.pdb), v(xswitchp.offb)), min(v(xswitchp.mid), v(xswitchp.on))), min(min(v(xswitchp.cbt), v(xswitchp.cbb)), min(min(v(xswitchp.gate), v(xswitchp.ng)), v(xswitchp.pg)))), min(v(xswitchp.gs), v(xswitchp.gl)))
@@ -49,35 +52,6 @@ let below_vss_mv = max(0, -1000 * min(vecmin(lowest_p), vecmin(lowest_n)))
 let highest_p = max(max(max(v(xswitchp.pdb), v(xswitchp.offb)), max(v(xswitchp.mid), v(xswitchp.on))), max(max(v(xswitchp.cbb), v(xswitchp.ng)), max(v(xswitchp.gs), v(xswitchp.gl))))
 let highest_n = max(max(max(v(xswitchn.pdb), v(xswitchn.offb)), max(v(xswitchn.mid), v(xswitchn.on))), max(max(v(xswitchn.cbb), v(xswitchn.ng)), max(v(xswitchn.gs), v(xswitchn.gl))))
 let above_vdd_mv = max(0, 1000 * max(vecmax(highest_p - v(vdd)), vecmax(highest_n - v(vdd))))
-
-* terminal voltages at the end of tracking with 1.05 V in, side p in frame 1 and side n in frame 2
-let gate_source = v(xswitchp.gate) - v(vinp)
-let boost_gate = v(xswitchp.gate) - v(xswitchp.cbb)
-let top_source_gate = v(xswitchp.cbt) - v(xswitchp.pg)
-let cascode_drain = v(xswitchp.gate) - v(xswitchp.ng)
-let sense_drain = v(xswitchp.gate) - v(xswitchp.gs)
-let charge_drain = v(xswitchp.cbt) - v(vdd)
-meas tran vgs_switch_p find gate_source at=43n
-meas tran vgs_input_p find boost_gate at=43n
-meas tran vsg_top_p find top_source_gate at=43n
-meas tran vds_cascode_p find cascode_drain at=43n
-meas tran vds_sense_p find sense_drain at=43n
-meas tran vds_charge_p find charge_drain at=43n
-let gate_source = v(xswitchn.gate) - v(vinn)
-let boost_gate = v(xswitchn.gate) - v(xswitchn.cbb)
-let top_source_gate = v(xswitchn.cbt) - v(xswitchn.pg)
-let cascode_drain = v(xswitchn.gate) - v(xswitchn.ng)
-let sense_drain = v(xswitchn.gate) - v(xswitchn.gs)
-let charge_drain = v(xswitchn.cbt) - v(vdd)
-meas tran vgs_switch_n find gate_source at=243n
-meas tran vgs_input_n find boost_gate at=243n
-meas tran vsg_top_n find top_source_gate at=243n
-meas tran vds_cascode_n find cascode_drain at=243n
-meas tran vds_sense_n find sense_drain at=243n
-meas tran vds_charge_n find charge_drain at=243n
-let terminal_p = max(max(vgs_switch_p, vgs_input_p), max(max(vsg_top_p, vds_charge_p), max(vds_cascode_p, vds_sense_p)))
-let terminal_n = max(max(vgs_switch_n, vgs_input_n), max(max(vsg_top_n, vds_charge_n), max(vds_cascode_n, vds_sense_n)))
-let terminal_max_v = max(terminal_p, terminal_n)
 
 * held differential values 10 ns after SAMPLE falls, against their best-fit line
 let held = v(topp) - v(topn)
@@ -98,10 +72,8 @@ let held_gain_error_pct = 100 * (slope - 1)
 let held_inl_lsb = residual / lsb
 let held_common_mv = 1000 * (common5 - 0.8)
 
-print vgs_switch_p vgs_input_p vsg_top_p vds_cascode_p vds_sense_p vds_charge_p
-print vgs_switch_n vgs_input_n vsg_top_n vds_cascode_n vds_sense_n vds_charge_n
 print error_full_mv error_half_mv error_zero_mv held_common_mv
-print below_vss_mv above_vdd_mv terminal_max_v held_gain_error_pct held_inl_lsb
+print below_vss_mv above_vdd_mv held_gain_error_pct held_inl_lsb
 rusage all
 .endc
 .end

@@ -32,9 +32,12 @@ xiso cbb VDD VSS isolbox w=6.4u l=4.9u
 xmcb cbb gl VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmct cbt gate VDD cbt sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
-* gate discharge, cascoded by xmg1 so no device sees more than VDD
-xmg1 gate VDD ng VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xmg2 ng offb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+* gate discharge, cascoded by xmg1
+* xmg1 is three times as wide as xmg2, so it carries the discharge with little gate drive and ng
+* follows the gate down. At equal widths ng fell to 0.2 V while the gate was still boosted, and xmg1
+* saw 1.70 V drain to source at each turn-off.
+xmg1 gate VDD ng VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3 um keeps its drain to source at 1.56 V or less
+xmg2 ng offb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ no narrower: a slower fall leaves the gate boosted after on has fallen, 1.8 V across xmpre's gate
 
 * tracking phase: cbb to the input, cbt onto the gate through xmtop
 * xmpre lifts the gate from VDD first, so the boost capacitor does not pull cbb below VSS at turn-on.

@@ -219,3 +219,14 @@ Group time constant at the hot low-supply crossings
    made the pull-down slower (0.77 ns), because the same driver then charges
    a larger gate, and left the rising edge at 0.68 ns, which the follower's
    output impedance sets. The change was not kept.
+
+Gate-discharge cascode at turn-off
+   Over the whole bootstrap_rails transient the cascode xmg1 saw 1.69 to 1.71 V
+   drain to source at every turn-off (tt, ss_cold and ff_hot), against the
+   1.65 V of the process specification, because xmg2 pulled ng to 0.2 V
+   while the gate was still boosted to 2.0 V. A weaker xmg2 (0.5 um) slowed the
+   gate's fall, and xmpre's gate then saw up to 1.83 V once its gate had
+   fallen ahead of the boosted node. xmg1 is now 3 um against a 1 um xmg2, so
+   ng follows the gate down. The largest terminal voltage of any switch device
+   is 1.54, 1.56 and 1.56 V at tt, ss_cold and ff_hot, and the turn-off is
+   about 20 ps faster.

@@ -118,6 +118,18 @@ def summary(results):
     return worst, over
 
 
+def largest_terminal(results):
+    """The device with the largest gate-to-source, gate-to-drain or drain-to-source voltage, and that voltage."""
+    if not results:
+        raise ValueError("no MOS devices in the run")
+    device, voltage = None, -1.0
+    for result in results:
+        terminal = max(result["gate_v"], result["drain_source_v"])
+        if terminal > voltage:
+            device, voltage = result["device"], terminal
+    return device, voltage
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if len(sys.argv) != 3:
@@ -137,6 +149,9 @@ def main():
         print(f"{model}_drain_source_v = {drain:.4f}")
         print(f"{model}_junction_v = {junction:.4f}")
         print(f"{model}_gate_bulk_v = {gate_bulk:.4f}")
+    device, voltage = largest_terminal(results)
+    print(f"largest terminal voltage on {device}")
+    print(f"terminal_max_v = {voltage:.4f}")
     print(f"devices_over_gate_limit = {len(over)}")
     print(f"devices_checked = {len(results)}")
 

@@ -73,6 +73,23 @@ class Stress(unittest.TestCase):
             self.assertEqual(worst["sg13_lv_nmos"]["device"], "b")
             self.assertEqual([r["device"] for r in over], ["b"])
 
+    def test_largest_terminal_takes_drain_source_too(self):
+        rows = [(0.0, 0.6, 0.0, 1.2), (1e-9, 0.6, 1.5, 1.2), (2e-9, 0.6, 0.0, 1.2)]
+        names, values = stress.read_binary_raw(raw_file(self.names, rows))
+        results = stress.terminal_stress(devices()[:1], names, values)
+        self.assertAlmostEqual(results[0]["gate_v"], 0.9)
+        self.assertEqual(stress.largest_terminal(results), ("xone.xn", 1.5))
+
+    def test_largest_terminal_in_both_orders(self):
+        gate = {"device": "a", "model": "sg13_lv_nmos", "gate_v": 1.2, "drain_source_v": 0.3}
+        drain = {"device": "b", "model": "sg13_lv_nmos", "gate_v": 0.4, "drain_source_v": 1.6}
+        for results in ([gate, drain], [drain, gate]):
+            self.assertEqual(stress.largest_terminal(results), ("b", 1.6))
+
+    def test_no_devices_fails(self):
+        with self.assertRaises(ValueError):
+            stress.largest_terminal([])
+
     def test_unsaved_node_fails(self):
         names, values = stress.read_binary_raw(raw_file(["time", "v(a)"], [(0.0, 0.0)]))
         with self.assertRaises(ValueError):
