@@ -25,10 +25,9 @@ xdrv sw9 0 0 0 0 sw4 sw3 0 0 b9 b8 b7 b6 b5 b4 b3 b2 b1 vref1 vref2 vref3 vref4 
 xdrvn 0 0 0 0 0 0 0 0 0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 vref1 vref2 vref3 vref4 vdd vdda 0 cdac_driver
 xarr topp topn b9 b8 b7 b6 b5 b4 b3 b2 b1 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 0 cdac_array
 
-* sampled top plates held weakly at the common mode
-vcm cm 0 0.8
-rtp cm topp 100meg
-rtn cm topn 100meg
+* sampled top plates at the common mode, floating as in a conversion
+* No resistor holds them: even 100 Mohm moved a top plate by 0.028 LSB between the two readings.
+.ic v(topp)=0.8 v(topn)=0.8
 
 .control
 save v(b9) v(b4) v(b3) v(sw9) v(topp) v(vref1)
