@@ -17,11 +17,10 @@ xswn topn gate inn 0 sg13_lv_nmos w=8u l=0.13u as=1.36p ad=1.36p ps=16.68u pd=16
 xclp topp pd 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xcln topn pd 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
-* comparator input pair and kickback dummies in reset, integrator nodes and tail at vdd
-xinp vdd topp vdd 0 sg13_lv_nmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xinn vdd topn vdd 0 sg13_lv_nmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xdummyp vdd topp vdd 0 sg13_lv_nmos w=5u l=0.4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xdummyn vdd topn vdd 0 sg13_lv_nmos w=5u l=0.4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* comparator in reset, as it is between decisions
+vclk clk_source 0 0
+rclk clk_source clk 200
+xcomp topp topn clk outp outn vdd 0 comparator
 
 * bottom plates held on their references while sampling, then side P falls to VSS at 10 ns
 * and side N at 20 ns, each group through about 0.2 ns of source resistance

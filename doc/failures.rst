@@ -230,3 +230,13 @@ Gate-discharge cascode at turn-off
    ng follows the gate down. The largest terminal voltage of any switch device
    is 1.54, 1.56 and 1.56 V at tt, ss_cold and ff_hot, and the turn-off is
    about 20 ps faster.
+
+Span of the drawn array
+   The drawn array's top-plate parasitic is 20 fF a side instead of the
+   budgeted 160 fF, so the span was 1.117 Vpp at tt in cdac_span (1.103 Vpp
+   with the extracted comparator as load) and the DC codes had a gain error
+   of -9.2% (codes 947 and 76 at +-15/32 V). Four ring units of the top row
+   on each side now have their top plates on TOPP or TOPN and their bottom
+   plates on VSS, as a drawn trim. The span is 1.043, 1.048 and 1.038 Vpp at
+   tt, ss_cold and ff_hot, and the gain error at tt is -4.0% (codes 972 and
+   51).

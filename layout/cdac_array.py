@@ -6,6 +6,10 @@ COLUMNS, ROWS = 12, 11
 GROUPS = {9: 32, 8: 16, 7: 8, 6: 4, 5: 2, 4: 1, 3: 1, 2: 1, 1: 1}
 FRAME = 2.0
 
+# top-plate trim: ring units of the top row whose top plates join TOPP (TOPN in the mirror image)
+# instead of VSS, which brings the span from 1.10 to about 1.04 Vpp
+TRIM_COLUMNS = (2, 3, 4, 5)
+
 METAL3, VIA3, METAL4, VIA4, METAL5 = (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = (125, 0), (126, 0), (133, 0), (134, 0)
 LABEL = 25
@@ -135,6 +139,11 @@ draw(TOPMETAL2, db.DBox(x_of(1) + 0.54, bus_bottom, x_of(COLUMNS // 2) + 3.06, b
 label(TOPMETAL2, "TOPP", x_of(1) + 1.8, (bus_bottom + bus_top) / 2)
 label(TOPMETAL2, "TOPN", 2 * axis - x_of(1) - 1.8, (bus_bottom + bus_top) / 2)
 
+# trim units: the column's strap passes over them, so each takes a TopVia2 as a field unit does
+for column in TRIM_COLUMNS:
+    x, y = x_of(column), y_of(last_row)
+    draw(TOPVIA2, db.DBox(x + 1.35, y + 1.35, x + 2.25, y + 2.25))
+
 # dummy ring: plates joined by a Metal5 frame, top plates tied to it outward
 inner = db.DBox(x_of(0) - 0.6, y_of(0) - 1.1, x_of(last_column) + 4.2, y_of(last_row) + 4.2)
 frame = db.Region(inner.enlarged(FRAME, FRAME).to_itype(layout.dbu)) - db.Region(inner.to_itype(layout.dbu))
@@ -144,6 +153,8 @@ label(METAL5, "VSS", inner.left - FRAME / 2, inner.bottom - FRAME / 2)
 for column in range(last_column + 1):
     for row in range(last_row + 1):
         if 0 < column < last_column and 0 < row < last_row:
+            continue
+        if row == last_row and min(column, last_column - column) in TRIM_COLUMNS:
             continue
         x, y = x_of(column), y_of(row)
         if column == 0:

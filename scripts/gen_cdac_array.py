@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Writes cells/cdac_array.spice: 2 x 66 unit cap_cmim and the dummy ring."""
+"""Writes cells/cdac_array.spice: 2 x 66 unit cap_cmim, the top-plate trim units and the dummy ring."""
 
 import sys
 
 UNIT = "w=3.6u l=3.6u"
 GROUPS = {9: 32, 8: 16, 7: 8, 6: 4, 5: 2, 4: 1, 3: 1, 2: 1, 1: 1}
 COLUMNS, ROWS = 12, 11
-DUMMIES = 2 * (COLUMNS + ROWS) + 4
+TRIM = 4
+DUMMIES = 2 * (COLUMNS + ROWS) + 4 - 2 * TRIM
 
 
 def main(path):
@@ -25,6 +26,12 @@ def main(path):
         for group, units in GROUPS.items():
             for unit in range(units):
                 lines.append(f"xc{side.lower()}{group}_{unit} {top} B{side}{group} cap_cmim {UNIT}")
+
+    lines.append("")
+    lines.append(f"* top-plate trim, {TRIM} units a side in the top row of the ring, bottom plates on VSS")
+    for side, top in (("P", "TOPP"), ("N", "TOPN")):
+        for unit in range(TRIM):
+            lines.append(f"xct{side.lower()}_{unit} {top} VSS cap_cmim {UNIT}")
 
     lines.append("")
     lines.append(f"* dummy ring of {DUMMIES} units, both plates on VSS")
