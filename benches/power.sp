@@ -55,8 +55,8 @@ xcready ready 0 cparasitic c=5f
 .option klu reltol=1e-3
 
 .control
-save i(vdd) i(vdda) v(vdd) v(vdda)
-tran 0.5n 875n
+save i(vdd) i(vdda) v(vdd) v(vdda) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+tran 0.5n 885n
 meas tran core_current avg i(vdd) from=275n to=875n
 meas tran analog_current avg i(vdda) from=275n to=875n
 meas tran core_level find v(vdd) at=500n
@@ -64,7 +64,47 @@ meas tran analog_level find v(vdda) at=500n
 let vdd_power_mw = -core_current * core_level * 1e3
 let vdda_power_mw = -analog_current * analog_level * 1e3
 let power_mw = vdd_power_mw + vdda_power_mw
+
+* codes of the three measured frames, on D 8 ns after the start of the frame that follows each
+* The expected code is the ideal transfer of the array's span at the typical corner (cdac_span,
+* 1.043 Vpp), so the distance holds the gain and offset left by the sampling and the comparator.
+let span = 1.043
+let half = core_level / 2
+let code_error_lsb = 0
+let undecided = 0
+let frame = 0
+foreach read 483n 683n 883n
+  if frame = 0
+    let input = -0.09375
+  else
+    let input = 0.34375
+  end
+  let code = 0
+  foreach bit d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+    meas tran level find v($bit) at=$read
+    if abs(level - half) < 0.3 * core_level
+      let undecided = undecided + 1
+    end
+    let code = 2 * code
+    if level > half
+      let code = code + 1
+    end
+  end
+  let expected = floor(512 + input * 1024 / span)
+  echo "frame $&frame: code $&code, expected $&expected"
+  if abs(code - expected) > code_error_lsb
+    let code_error_lsb = abs(code - expected)
+  end
+  let frame = frame + 1
+end
+
 print power_mw vdd_power_mw vdda_power_mw
+if undecided = 0
+  let power_code_error_lsb = code_error_lsb
+  print power_code_error_lsb
+else
+  echo "$&undecided output bits neither low nor high, so no code error is printed"
+end
 rusage all
 .endc
 .end
