@@ -45,7 +45,7 @@ CROSSINGS := ss_hot_low,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES := bootstrap_tracking cdac_settling cdac_span kickback comparator_decision comparator_memory \
 	opamp_loop ref_settling bias_startup
 
-.PHONY: dc_codes_second dc_codes_mismatch crossings supply_order vdda_late stress
+.PHONY: dc_codes_second dc_codes_mismatch crossings supply_order vdda_late stress kickback_dummies
 
 dc_codes_second: all
 	@signoff sim $(SWEEPS) dc_codes_second --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/dc_codes_second
@@ -64,3 +64,12 @@ vdda_late: all
 
 stress: all
 	@signoff sim $(SWEEPS) stress_wakeup --corner ff_hot --at vdda_on=1e-9 --at stop=2.75e-6 --out build/signoff/stress
+
+# kickback with the comparator's dummy gates on VSS, a review run on a patched copy
+DUMMIES_COPY := build/review/dummies_on_vss
+kickback_dummies:
+	@rm -rf $(DUMMIES_COPY) && mkdir -p $(DUMMIES_COPY)
+	@tar -cf - --exclude=./build --exclude=./.git . | tar -xf - -C $(DUMMIES_COPY)
+	@cd $(DUMMIES_COPY) && patch -s -p1 < sweeps/dummies_on_vss.patch && $(MAKE) --no-print-directory layout
+	@cd $(DUMMIES_COPY) && signoff sim signoff/sar_adc.toml kickback --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+		--out build/signoff/kickback

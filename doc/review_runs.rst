@@ -240,3 +240,47 @@ Every sg13_lv device stays within 1.65 V gate to channel. The 2.26 V gate to
 bulk belongs to the boosted gates of the sampling switch, whose channel is
 formed while the gate is high. 98 sg13_hv devices exceed 3.6 V for under a
 nanosecond at PD and switch edges, which is listed in signoff/pending.
+
+Kickback without the dummies
+----------------------------
+
+``make kickback_dummies`` copies the project to build/review/dummies_on_vss,
+applies sweeps/dummies_on_vss.patch there and runs the kickback bench at tt,
+ss_cold and ff_hot. The patch ties the gates of the comparator's four kickback
+dummies to VSS in the layout and in the schematic alike, and the patched
+layout passes DRC and LVS, so the bench simulates its extraction with the
+extracted array and the sampling switch schematic. kickback_lsb is the largest
+differential top-plate excursion from the comparator clock's rising edge to the
+latch trip, for inputs of +-0.25 and +-1 LSB at 0.8 and 0.5 V common mode, each
+after a decision of either sign. hold_step_lsb is the step of the floating top
+plates between decisions, with the comparator in reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - kickback_lsb, as drawn
+     - kickback_lsb, dummy gates on VSS
+     - hold_step_lsb, as drawn
+     - hold_step_lsb, dummy gates on VSS
+   * - tt
+     - 0.014
+     - 0.049
+     - 0.0046
+     - 0.0035
+   * - ss_cold
+     - 0.015
+     - 0.069
+     - 0.0007
+     - 0.0006
+   * - ff_hot
+     - 0.015
+     - 0.040
+     - 0.028
+     - 0.022
+
+The dummies reduce the kickback by a factor of 2.8 to 4.6. Without them it
+still stays below the specification's 0.25 LSB. The step between decisions
+changes little without the dummies. It is largest for the +-0.5 V inputs and
+at ff_hot, as the leakage of the off sampling switches is. The figures as drawn come from
+``signoff sim signoff/sar_adc.toml kickback --corner CORNER --samples 0``.
