@@ -228,8 +228,8 @@ Gate-discharge cascode at turn-off
    gate's fall, and xmpre's gate then saw up to 1.83 V once its gate had
    fallen ahead of the boosted node. xmg1 is now 3 um against a 1 um xmg2, so
    ng follows the gate down. The largest terminal voltage of any switch device
-   is 1.54, 1.56 and 1.56 V at tt, ss_cold and ff_hot, and the turn-off is
-   about 20 ps faster.
+   is 1.54, 1.56 and 1.56 V at tt, ss_cold and ff_hot, and the gate reaches
+   the input level 15 to 30 ps sooner after SAMPLE falls.
 
 Span of the drawn array
    The drawn array's top-plate parasitic is 20 fF a side instead of the

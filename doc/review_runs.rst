@@ -284,3 +284,9 @@ still stays below the specification's 0.25 LSB. The step between decisions
 changes little without the dummies. It is largest for the +-0.5 V inputs and
 at ff_hot, as the leakage of the off sampling switches is. The figures as drawn come from
 ``signoff sim signoff/sar_adc.toml kickback --corner CORNER --samples 0``.
+
+At the five crossings of the crossings section, the kickback bench as drawn
+gives 0.012 to 0.017 LSB (ff_cold highest) and a step between decisions of
+0.0008 to 0.028 LSB, and the trimmed array's span is 1.038 to 1.048 Vpp
+(``signoff sim sweeps/sweeps.toml cdac_span kickback --corner CROSSINGS
+--samples 0``).
