@@ -3,7 +3,7 @@ comparator kickback on the sampled top plates
 * For decision 1 group 7 of one side sits on VSS, so the comparator takes a large input of a known
 * sign. The group returns to VREF1 before decision 2, which sees the sampled input again. Kickback is
 * the largest differential top-plate excursion from the comparator clock's rising edge to the latch
-* trip in decisions 2 and 3, for inputs within 1 LSB of the threshold. The step of the floating top
+* trip in decisions 2 and 3, for inputs of +-0.25 and +-1 LSB. The step of the floating top
 * plates between decisions 2, 3 and 4, with the comparator back in reset, is hold leakage and is
 * printed apart as hold_step_lsb, with the +-0.5 V inputs that leak most.
 
