@@ -1,10 +1,11 @@
 LOGIC := $(MAKE) --no-print-directory -f mk/logic.mk
 LAYOUT := $(MAKE) --no-print-directory -f mk/layout.mk
+MODEL := $(MAKE) --no-print-directory -f mk/model.mk
 SIGNOFF_CONFIG := signoff/sar_adc.toml
 
-.PHONY: all logic layout plots generated test dc_codes signoff clean
+.PHONY: all logic layout model plots generated test dc_codes signoff clean
 
-all: logic layout generated
+all: logic layout model generated
 
 logic:
 	@$(LOGIC) all
@@ -12,6 +13,10 @@ logic:
 # drawn cells, written to build/layout
 layout:
 	@$(LAYOUT) all
+
+# real-number model with its characterisation testbench, written to build/model
+model:
+	@$(MODEL) all
 
 plots:
 	@$(LAYOUT) plots
@@ -37,6 +42,7 @@ signoff: all
 clean:
 	@$(LOGIC) clean
 	@$(LAYOUT) clean
+	@$(MODEL) clean
 	@rm -rf build/signoff
 
 # sweeps outside CI, recorded in doc/

@@ -25,6 +25,8 @@ module sar_adc_model (
     real weight_n [1:9];
     real weight_slope_p;
     real weight_slope_n;
+    real coupling_p [1:9];
+    real coupling_n [1:9];
     real vref1_ratio;
     real tap_p [2:4];
     real tap_n [2:4];
@@ -34,6 +36,7 @@ module sar_adc_model (
     real track_tau_n, track_tau_slope_n;
     real comparator_offset;
     real comparator_noise;
+    real sample_noise;
     real noise_on;
     real kickback;
     real memory;
@@ -45,6 +48,8 @@ module sar_adc_model (
         for (int group = 1; group <= 9; group++) begin
             weight_p[group] = real'(units[group]) / 66.0;
             weight_n[group] = real'(units[group]) / 66.0;
+            coupling_p[group] = 0.0;
+            coupling_n[group] = 0.0;
         end
         weight_slope_p = 0.0;
         weight_slope_n = 0.0;
@@ -59,6 +64,7 @@ module sar_adc_model (
         track_tau_n = 0.0;  track_tau_slope_n = 0.0;
         comparator_offset = 0.0;
         comparator_noise = 0.0;
+        sample_noise = 0.0;
         noise_on = 1.0;
         kickback = 0.0;
         memory = 0.0;
@@ -70,6 +76,8 @@ module sar_adc_model (
         for (int group = 1; group <= 9; group++) begin
             if (name == $sformatf("weight_p_%0d", group)) begin weight_p[group] = value; return 1; end
             if (name == $sformatf("weight_n_%0d", group)) begin weight_n[group] = value; return 1; end
+            if (name == $sformatf("coupling_p_%0d", group)) begin coupling_p[group] = value; return 1; end
+            if (name == $sformatf("coupling_n_%0d", group)) begin coupling_n[group] = value; return 1; end
         end
         for (int tap = 2; tap <= 4; tap++) begin
             if (name == $sformatf("tap_p_%0d", tap)) begin tap_p[tap] = value; return 1; end
@@ -92,6 +100,7 @@ module sar_adc_model (
         else if (name == "track_tau_slope_n") track_tau_slope_n = value;
         else if (name == "comparator_offset") comparator_offset = value;
         else if (name == "comparator_noise") comparator_noise = value;
+        else if (name == "sample_noise") sample_noise = value;
         else if (name == "noise_on") noise_on = value;
         else if (name == "kickback") kickback = value;
         else if (name == "memory") memory = value;
@@ -273,7 +282,8 @@ module sar_adc_model (
 
     // top plates by charge conservation
     // Each group that leaves its reference moves its top plate by its weight times that reference,
-    // with the weight taken at the plate's level midway through the step.
+    // with the weight taken at the plate's level midway through the step, and moves the other
+    // plate by that group's coupling share of the step.
     real        topp;
     real        topn;
     logic [9:1] switched_p;
@@ -296,19 +306,41 @@ module sar_adc_model (
         switched_n = '0;
     end
 
-    always @(negedge SAMPLE) begin
+    // A frame is held only after SAMPLE was high, since Icarus also sees its release from reset
+    // (unknown to low) as a falling edge.
+    logic tracking;
+
+    initial tracking = 1'b0;
+
+    always @(posedge SAMPLE) tracking = 1'b1;
+
+    always @(negedge SAMPLE) if (tracking) begin
+        tracking = 1'b0;
         topp = held(VINP, moving(slope_vinp, $realtime - last_time_vinp), sample_offset_p, sample_gain_p, sample_square_p, sample_cube_p,
                     track_tau_p, track_tau_slope_p);
         topn = held(VINN, moving(slope_vinn, $realtime - last_time_vinn), sample_offset_n, sample_gain_n, sample_square_n, sample_cube_n,
                     track_tau_n, track_tau_slope_n);
+        if (noise_on != 0.0 && sample_noise > 0.0) begin
+            topp = topp + sample_noise * gaussian();
+            topn = topn + sample_noise * gaussian();
+        end
         switched_p = '0;
         switched_n = '0;
     end
 
     always @(SWP or SWN) begin
         for (int group = 9; group >= 1; group--) begin
-            if (SWP[group] && !switched_p[group]) topp = topp - step(1'b0, group, topp);
-            if (SWN[group] && !switched_n[group]) topn = topn - step(1'b1, group, topn);
+            real change;
+            if (SWP[group] && !switched_p[group]) begin
+                change = step(1'b0, group, topp);
+                topp = topp - change;
+                topn = topn - coupling_p[group] * change;
+            end
+            if (SWN[group] && !switched_n[group]) begin
+                change = step(1'b1, group, topn);
+                topn = topn - change;
+                topp = topp - coupling_n[group] * change;
+            end
         end
         switched_p = switched_p | SWP;
         switched_n = switched_n | SWN;
