@@ -39,6 +39,8 @@ module sar_adc_model (
     real sample_noise;
     real noise_on;
     real kickback;
+    real kick_imbalance;
+    real kick_scale;
     real memory;
     real bias_start;
     real ref_tau;
@@ -67,6 +69,8 @@ module sar_adc_model (
         sample_noise = 0.0;
         noise_on = 1.0;
         kickback = 0.0;
+        kick_imbalance = 0.0;
+        kick_scale = 0.0;
         memory = 0.0;
         bias_start = 150.0;
         ref_tau = 60.0;
@@ -103,6 +107,8 @@ module sar_adc_model (
         else if (name == "sample_noise") sample_noise = value;
         else if (name == "noise_on") noise_on = value;
         else if (name == "kickback") kickback = value;
+        else if (name == "kick_imbalance") kick_imbalance = value;
+        else if (name == "kick_scale") kick_scale = value;
         else if (name == "memory") memory = value;
         else if (name == "bias_start") bias_start = value;
         else if (name == "ref_tau") ref_tau = value;
@@ -286,6 +292,7 @@ module sar_adc_model (
     // plate by that group's coupling share of the step.
     real        topp;
     real        topn;
+    real        imbalance;
     logic [9:1] switched_p;
     logic [9:1] switched_n;
 
@@ -302,6 +309,7 @@ module sar_adc_model (
     initial begin
         topp = COMMON_MODE;
         topn = COMMON_MODE;
+        imbalance = 0.0;
         switched_p = '0;
         switched_n = '0;
     end
@@ -316,6 +324,7 @@ module sar_adc_model (
 
     always @(negedge SAMPLE) if (tracking) begin
         tracking = 1'b0;
+        imbalance = 0.0;
         topp = held(VINP, moving(slope_vinp, $realtime - last_time_vinp), sample_offset_p, sample_gain_p, sample_square_p, sample_cube_p,
                     track_tau_p, track_tau_slope_p);
         topn = held(VINN, moving(slope_vinn, $realtime - last_time_vinn), sample_offset_n, sample_gain_n, sample_square_n, sample_cube_n,
@@ -334,11 +343,13 @@ module sar_adc_model (
             if (SWP[group] && !switched_p[group]) begin
                 change = step(1'b0, group, topp);
                 topp = topp - change;
+                imbalance = imbalance + change;
                 topn = topn - coupling_p[group] * change;
             end
             if (SWN[group] && !switched_n[group]) begin
                 change = step(1'b1, group, topn);
                 topn = topn - change;
+                imbalance = imbalance - change;
                 topp = topp - coupling_n[group] * change;
             end
         end
@@ -348,7 +359,10 @@ module sar_adc_model (
 
     // comparator with output hold latch
     // The threshold moves towards the previous decision by the memory and kickback figures,
-    // the sign that lets a decision repeat itself.
+    // the sign that lets a decision repeat itself. While it evaluates, the comparator's kick
+    // on the reference reaches each plate through the groups still on VREF1, so the plates
+    // move apart in proportion to the weight already switched on each side (kick_imbalance),
+    // and the input itself is scaled by kick_scale.
     real last_sign;
 
     initial begin
@@ -360,7 +374,8 @@ module sar_adc_model (
     always @(negedge clkb_gated)
         if (CONV && !PD) begin
             real difference;
-            difference = topp - topn + comparator_offset + (memory + kickback) * last_sign;
+            difference = (topp - topn) * (1.0 + kick_scale) + kick_imbalance * imbalance
+                         + comparator_offset + (memory + kickback) * last_sign;
             if (noise_on != 0.0 && comparator_noise > 0.0)
                 difference = difference + comparator_noise * gaussian();
             COMPP = difference > 0.0;
