@@ -174,7 +174,8 @@ def weight_deck(header, netlist, vdd, clocked=True):
         ".control",
         "save v(topp) v(topn) v(vref1) v(vref2p) v(vref3p) v(vref4p) v(vref2n) v(vref3n) v(vref4n)"
         " v(inp_source) v(inn_source) v(xcomparator.lp) v(xcomparator.ln)",
-        f"tran 0.1n {stop_time_ns():.3f}n",
+        # the plates are read where they have settled, so the step is left to the truncation error
+        f"tran 0.5n {stop_time_ns():.3f}n",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata weights.txt v(topp) v(topn) v(vref1) v(vref2p) v(vref3p) v(vref4p) v(vref2n) v(vref3n) v(vref4n)"
