@@ -219,3 +219,18 @@ Group time constant at the hot low-supply crossings
    made the pull-down slower (0.77 ns), because the same driver then charges
    a larger gate, and left the rising edge at 0.68 ns, which the follower's
    output impedance sets. The change was not kept.
+
+Model codes short of the transistor codes at the ends of the span
+   With the group weights, the coupling of each step onto the other plate, the
+   sampling transfer and the comparator offset taken in place, the model
+   converted the 16 DC inputs at tt 3 LSB inside the transistor codes at
+   +-15/32 V (944 and 79 against 947 and 76), although the plate voltages of
+   the whole-macro run agreed with the model's within 0.05 mV at every
+   decision. The transistor comparator decided the last two bits against the
+   sign of the plates by up to 1.9 mV, in proportion to the input. While it
+   evaluates, its kick reaches VREF1 and comes back to each plate through the
+   groups still on VREF1, so the plates move apart with the weight switched on
+   each side. The weight deck now clocks the comparator at every decision and
+   the model takes the plate excursion from the clock edge to the latch trip
+   against that weight (0.62% at tt). The model then agrees within 1 LSB at tt
+   (15 of 16 codes exact).

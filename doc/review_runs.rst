@@ -240,3 +240,16 @@ Every sg13_lv device stays within 1.65 V gate to channel. The 2.26 V gate to
 bulk belongs to the boosted gates of the sampling switch, whose channel is
 formed while the gate is high. 98 sg13_hv devices exceed 3.6 V for under a
 nanosecond at PD and switch edges, which is listed in signoff/pending.
+
+Comparator decisions in the DC conversions
+------------------------------------------
+
+The dc_codes deck was run once at tt with the top plates, VREF1, SAMPLE and the
+comparator clock saved, and the plates were read 0.3 ns before each rising
+edge of the comparator clock. Every group step agreed with the model bench's
+weight deck within 0.05 mV. In 14 of the 16 frames the last decision went
+against the sign of the plates, by 0.2 mV at +-3/32 V and by up to 1.9 mV at
++-15/32 V, always towards the side with more weight switched. The part of the
+comparator's kick that returns through VREF1 and the groups still on it
+explains the shift. The model takes it from the plate excursion in the weight
+deck, as described in Real-number model, section Characterisation.

@@ -1,5 +1,8 @@
 `timescale 1ns / 1ps
 
+// event-driven model: edge processes update reals with blocking assignments on purpose
+/* verilator lint_off BLKSEQ */
+/* verilator lint_off SYNCASYNCNET */
 module sar_adc_model (
     input  real        VINP,
     input  real        VINN,
@@ -384,3 +387,5 @@ module sar_adc_model (
         end
 
 endmodule
+/* verilator lint_on SYNCASYNCNET */
+/* verilator lint_on BLKSEQ */
