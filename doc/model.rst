@@ -159,3 +159,54 @@ the groups still on it. With the plates far apart in switched weight, as after
 a large input, the plates move apart by 0.6% of that weight at tt, which shifts
 the last decisions of a +-15/32 V input by about 2 LSB. The kickback deck, with
 both sides on ideal references, does not see this part.
+
+Results
+-------
+
+The figures come from the model with parameters characterised on the
+schematic blocks and the extracted comparator and array, at the corner or
+sample named (``signoff sim signoff/sar_adc.toml model --corner tt`` with its 20
+samples, and ``dc_codes`` for the agreement).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Worst DNL over 20 mismatch samples
+     - 0.7 LSB
+     - 0.27
+     -
+     -
+   * - SNDR at -0.5 dBFS near Nyquist
+     - 54 dB
+     - 59.1
+     - 59.6
+     - 58.3
+   * - SFDR (stretch)
+     - 65 dB
+     - 79.2
+     - 77.6
+     - 79.2
+   * - Comparator noise, estimated from .noise
+     -
+     - 174 uV
+     - 125 uV
+     - 241 uV
+   * - Model against transistors on the 16 DC inputs
+     - 1 LSB
+     - 1
+     - 1
+     - 0
+
+.. image:: model_dnl.png
+
+.. image:: model_spectrum.png
+
+.. image:: model_agreement.png
+
+scripts/plot_model.py draws these plots from the runs above and needs
+matplotlib, which the project does not install.

@@ -1,7 +1,7 @@
 """Datasheet plots of the model from a signoff run of the model bench.
 
 Needs matplotlib, which CI does not install:
-    python3 scripts/plot_model.py build/signoff/model_samples/spec/model doc
+    python3 scripts/plot_model.py build/signoff/model_final/spec/model doc build/signoff/dc_codes_tt/spec/dc_codes/tt
 """
 
 import math
@@ -61,12 +61,35 @@ def spectrum_plot(run, output):
     figure.savefig(output / "model_spectrum.png", dpi=120)
 
 
+def agreement_plot(run, output):
+    rows = []
+    for line in (run / "command.log").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == "dccode":
+            rows.append((float(fields[3]), int(fields[6]), int(fields[8])))
+    if len(rows) != 16:
+        raise SystemExit(f"{run}: {len(rows)} DC codes, expected 16")
+    rows.sort()
+    figure, axes = plt.subplots(figsize=(9, 3.2))
+    axes.plot([v for v, _, _ in rows], [m - t for _, t, m in rows], "o")
+    axes.axhline(1, color="tab:red", linewidth=1)
+    axes.axhline(-1, color="tab:red", linewidth=1)
+    axes.set_ylim(-2, 2)
+    axes.set_xlabel("differential input (V)")
+    axes.set_ylabel("model - transistors (LSB)")
+    axes.set_title("model against the transistor-level macro at tt, 16 DC inputs")
+    figure.tight_layout()
+    figure.savefig(output / "model_agreement.png", dpi=120)
+
+
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_model.py RUNS OUTPUT")
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_model.py RUNS OUTPUT [DC_CODES_RUN]")
     runs, output = Path(sys.argv[1]), Path(sys.argv[2])
     dnl_plot(runs, output)
     spectrum_plot(runs / "tt", output)
+    if len(sys.argv) == 4:
+        agreement_plot(Path(sys.argv[3]), output)
 
 
 if __name__ == "__main__":
