@@ -189,8 +189,8 @@ samples, and ``dc_codes`` for the agreement).
    * - SFDR (stretch)
      - 65 dB
      - 79.2
-     - 77.6
-     - 79.2
+     - 77.5
+     - 79.1
    * - Comparator noise, estimated from .noise
      -
      - 174 uV
