@@ -4,9 +4,10 @@ Design review
 The architecture was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below was worked as a concrete failing
 case, and the plan was changed before circuits were drawn. No limit was eased.
-A second reading of the plan added findings 8 to 10, and the review of the
-first whole-macro landing added findings 11 to 15. The last column names the
-test or run that covers the finding, and says where that does not exist yet.
+A second reading of the plan added findings 8 to 10. The review of the first
+whole-macro landing added findings 11 to 15, and the review of the drawn-core
+landing added findings 16 to 22. The last column names the test or run that
+covers the finding, and says where that does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -116,9 +117,11 @@ test or run that covers the finding, and says where that does not exist yet.
      - bootstrap_tracking samples a coherent -0.5 dBFS sine near Nyquist on
        the array through the 1 kohm source at every corner, and prints the
        tracking SNDR and the on-resistance at 0.55, 0.8 and 1.05 V. The
-       model is to take the measured tracking error.
-     - bootstrap_tracking at every corner in CI. The model's tracking term
-       is not built yet and is listed as pending.
+       model takes the held sample's transfer up to its cubic term and the
+       tracking time constant with its slope over the input from the
+       switch's own decks at each corner.
+     - bootstrap_tracking at every corner in CI, and sndr, which runs the
+       model with the measured sampling transfer, at every corner in CI.
    * - 11
      - The comparator remembers its last decision. At ss_cold a decision
        took -0.052 mV as high after a high decision and +0.055 mV as low
@@ -165,3 +168,74 @@ test or run that covers the finding, and says where that does not exist yet.
      - switch_below_vss and switch_above_vdd rows at every corner in CI, and
        dc_codes with a second input set at every corner (make
        dc_codes_second), recorded in the review runs.
+   * - 16
+     - The kickback figure could not fail. It took the change of the
+       differential top plate between decisions, when the comparator is back
+       in reset and the floating plate's charge has returned, so it read hold
+       leakage. With the dummies' gates on VSS it fell from 0.0048 to
+       0.0036 LSB while the excursion during the decision tripled.
+     - high
+     - kickback_lsb is the largest differential top-plate excursion from the
+       comparator clock's rising edge to the latch trip, for +-0.25 and
+       +-1 LSB inputs at 0.8 and 0.5 V common mode, each after a decision of
+       either sign. The step between decisions is printed apart as
+       hold_step_lsb.
+     - kickback at every corner and kickback_mismatch (10 samples at tt) in
+       CI. make kickback_dummies runs a patched copy with the dummies' gates
+       on VSS, recorded in the review runs (0.049 against 0.014 LSB at tt).
+   * - 17
+     - The switch stress row read device voltages at one instant, 0.4 ns
+       before SAMPLE fell, and left out most drain-source voltages. Over the
+       whole run the gate-discharge cascode xmg1 saw 1.69 to 1.71 V drain to
+       source at every turn-off.
+     - medium
+     - terminal_max_v is the largest VGS, VGD or VDS of every switch device
+       over the whole transient. xmg1 is three times as wide as xmg2, so ng
+       follows the gate down (1.54 to 1.56 V). A weaker xmg2 was tried and
+       overstressed xmpre instead.
+     - switch_stress at every corner in CI, with unit tests of the reader.
+   * - 18
+     - The drawn array's top-plate parasitic is 20 fF a side instead of
+       160 fF, so the span was 1.117 Vpp and the gain error -9.2%.
+     - medium
+     - Four ring units of the top row on each side are a drawn trim, with
+       their top plates on TOPP or TOPN and their bottom plates on VSS, in
+       the layout script and the generated schematic alike. cdac_span takes
+       the extracted comparator as its load.
+     - span_trim (1.03 to 1.06 Vpp) at every corner in CI, the array's own
+       span row in its configuration, and gain_error in dc_codes.
+   * - 19
+     - The gain that a model takes from the capacitances or from cdac_span
+       is 4 to 17 LSB off the transistor codes at full scale, while
+       model_agreement allows 1 LSB.
+     - high
+     - The model bench steps each group in place, with the extracted array
+       and comparator, both sampling switches, both drivers and the
+       reference buffer attached, and takes the coupling onto the other
+       plate and the comparator's kick through VREF1, which the clocked
+       weight deck sees. The sampling transfer, offset, noise and kickback come from
+       their own decks at the same corner. No parameter is fitted to the
+       codes that the model is compared with.
+     - model_agreement at every corner in CI (dc_codes runs the same
+       characterisation and the model on its 16 inputs).
+   * - 20
+     - cdac_settling held the top plates with 100 Mohm resistors, whose drift
+       of about 0.028 LSB between the two readings could hide a residual up
+       to 0.278 LSB.
+     - low
+     - The top plates float from an initial condition.
+     - cdac_settling at every corner in CI.
+   * - 21
+     - The missed comparator noise stretch figure (241 uV at ff_hot) was not
+       on the pending list.
+     - low
+     - Every missed stretch figure is listed under a key of the project's
+       own, with its figure.
+     - The pending list that CI prints (comparator_noise_stretch).
+   * - 22
+     - The power bench printed power without showing that the gate-level
+       logic converts, so a stalled logic would draw less and pass.
+     - medium
+     - The bench reads the codes of its three measured frames and prints
+       their largest distance from the ideal transfer of the trimmed span.
+     - power_converting row (at most 4 LSB) beside power at tt in CI.
