@@ -19,9 +19,13 @@ export SETUP_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 
+# the switch-control flops drive their ports directly, since an output buffer costs 0.13 ns of the CLKB to switch-control budget
+export BUFFER_PORTS_ARGS = -inputs
+
 # the clock tree obeys the fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_16
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(LOGIC_FLOW_DIR)post_cts.tcl
 

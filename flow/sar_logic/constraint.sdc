@@ -8,7 +8,6 @@ set clock_period [expr 1000.0 / 60.0]
 set switch_delay_max 0.54
 
 create_clock -name CLKB -period $clock_period [get_ports CLKB]
-set_clock_uncertainty 0.05 [get_clocks CLKB]
 if { [info exists ::clock_tree_built] && $::clock_tree_built } {
   set_propagated_clock [get_clocks CLKB]
 }
