@@ -45,7 +45,7 @@ CROSSINGS := ss_hot_low,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES := bootstrap_tracking cdac_settling cdac_span kickback comparator_decision comparator_memory \
 	opamp_loop ref_settling bias_startup
 
-.PHONY: dc_codes_second dc_codes_mismatch crossings supply_order vdda_late stress
+.PHONY: dc_codes_second dc_codes_mismatch crossings supply_order vdda_late stress pd_edge_sweep
 
 dc_codes_second: all
 	@signoff sim $(SWEEPS) dc_codes_second --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/dc_codes_second
@@ -64,3 +64,7 @@ vdda_late: all
 
 stress: all
 	@signoff sim $(SWEEPS) stress_wakeup --corner ff_hot --at vdda_on=1e-9 --at stop=2.75e-6 --out build/signoff/stress
+
+# PD and RESET edges across a CLKB period, gate level with the flow's delays
+pd_edge_sweep: all
+	@sh scripts/logic/pd_edge_sweep.sh
