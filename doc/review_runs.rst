@@ -240,3 +240,58 @@ Every sg13_lv device stays within 1.65 V gate to channel. The 2.26 V gate to
 bulk belongs to the boosted gates of the sampling switch, whose channel is
 formed while the gate is high. 98 sg13_hv devices exceed 3.6 V for under a
 nanosecond at PD and switch edges, which is listed in signoff/pending.
+
+PD and RESET edges on the routed logic
+--------------------------------------
+
+``make pd_edge_sweep`` simulates the logic's routed netlist from the stock flow
+(scripts/logic/flow.sh) in Icarus, behind the macro's own clock gating (the
+PD inverter, both sg13g2_lgcp_1 gates, the sg13g2_nor3_1 comparator clock and
+the sg13g2_buf_8 clock buffer). OpenSTA writes one SDF for each Liberty corner
+from the routed parasitics, and every cell delay is annotated. A comparator
+model decides 2 ns after its clock rises and holds its decision, and each frame
+converts its own input.
+
+PD rises at each of 36 offsets from a CLKB rising edge, in a different cycle of
+the frame each time, and falls again at the same offset after 300 ns or more.
+RESET is then raised inside a frame and released at the same offset. The
+offsets are 20 steps across the period and 8 more within 0.4 ns of each CLKB
+edge (-0.4, -0.2, -0.1, -0.05, 0.05, 0.1, 0.2 and 0.4 ns). Each case checks
+that:
+
+- no gated clock pulse (CLKBG, CLKSG and, outside PD and RESET, the comparator
+  clock) is more than 1 ns shorter than its source pulse, and no output is
+  unknown;
+- PD or RESET clears SAMPLE, CONV and the switch controls within 3 ns, READY
+  falls, D keeps its code in PD and is cleared by RESET, and CLKBG stops in PD;
+- after the release every frame samples for two gated edges and converts for
+  ten, its code is right and the switches are released at its end;
+- READY rises with the code of the sixth counted frame, where the count may
+  start on the third or the fourth gated edge after the release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLKB to SAMPLE
+     - Cases
+     - Codes checked
+     - Failures
+   * - slow (1.08 V, 125 C)
+     - 0.560 ns
+     - 72
+     - 684
+     - 0
+   * - fast (1.32 V, -40 C)
+     - 0.240 ns
+     - 72
+     - 684
+     - 0
+
+The check can fail: with the CLKB gate replaced by an sg13g2_and2_1 in a copy
+of the clocking netlist, the same sweep at the slow corner reports CLKBG pulses
+of 0.1 to 5.8 ns. Icarus evaluates no setup or hold check (the kit models'
+delayed signals become copies of their inputs), so a PD edge inside a register's
+setup window resolves to one side or the other, and both are covered by the
+offsets near the edges. Its interconnect annotation loses nets that cross the
+hierarchy, so the wire delays, 9 ps at most, are left out.
