@@ -255,3 +255,17 @@ Model codes short of the transistor codes at the ends of the span
    the model takes the plate excursion from the clock edge to the latch trip
    against that weight (0.62% at tt). The model then agrees within 1 LSB at tt
    (15 of 16 codes exact).
+
+Setup slack of the routed logic
+   The logic flow holds CLKB to SAMPLE, CONV and the switch controls to
+   0.54 ns, because the cdac_driver takes 0.96 ns from SW to its bottom plate
+   at ss_cold (cdac_settling) and the plan allows 1.5 ns from the register to
+   the switched bottom plate. At the slow Liberty corner (1.08 V, 125 C) with
+   the 5% derate the routed path took 0.64 ns, a clock tree of 0.30 ns under
+   the fanout limit of 8 and 0.34 ns from clock to output. The stock tree with
+   port buffers and 50 ps of uncertainty gave -0.371 ns of setup slack, a tree
+   of sg13g2_buf_8 and sg13g2_buf_16 without uncertainty -0.223 ns, the
+   switch-control flops driving their ports without buffers -0.123 ns, and a
+   tree of sg13g2_buf_16 alone -0.100 ns, which was kept. The row stays open.
+   The remaining path lies in the driver, whose break-before-make waits for
+   the level-shifted switch gate to fall below the sg13_hv threshold.
