@@ -27,55 +27,86 @@ macro.
 The comparator and the capacitor array are simulated from their extracted
 layouts (capacitance only) in every bench of the macro. The other blocks are
 schematics with kit devices, junction areas and estimated wire loads. The
-Source column says which blocks a figure rests on. The figures are those of the
-whole `signoff run` of .ci/run on a clean clone on 2026-12-23 (its
-spec/values.csv), at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V,
-3.0 V, -20 C, worst-case passives) and ff_hot (1.32 V, 3.6 V, 85 C, best-case
-passives).
+Source column says which blocks a figure rests on; signoff's own table calls
+every row of the macro's configuration "on the schematic" because the
+configuration is of kind models. The figures are those of the whole `signoff
+run` of .ci/run on a clean clone with an empty HOME on 2026-12-23, at commit
+38b8d05 (its spec/values.csv), at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold
+(1.08 V, 3.0 V, -20 C, worst-case passives) and ff_hot (1.32 V, 3.6 V, 85 C,
+best-case passives).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| DC codes, worst distance from the best-fit line | dc_codes | 2 LSB | 0.45 | 0.52 | 0.29 | extracted core, schematic rest |
-| Gain error against the 1.0 Vpp span (reported) | dc_codes | none | -9.23 % | -9.83 % | -8.60 % | extracted core, schematic rest |
-| Systematic offset (reported) | dc_codes | none | 0 LSB | -0.13 LSB | 0 LSB | extracted core, schematic rest |
+| DC codes, worst distance from the best-fit line | dc_codes | 2 LSB | 0.66 | 0.00 | 0.66 | extracted core, schematic rest |
+| Gain error against the 1.0 Vpp span (reported) | dc_codes | none | -4.03 % | -4.69 % | -3.42 % | extracted core, schematic rest |
+| Systematic offset (reported) | dc_codes | none | -0.13 LSB | 0 LSB | -0.06 LSB | extracted core, schematic rest |
+| Model against transistors on the 16 DC codes | dc_codes | 1 LSB | 1 | 0 | 1 | model and transistors |
 | Comparator offset, sigma of 20 mismatch samples (reported) | comparator_offset | none | 3.69 mV | | | extracted comparator |
-| Kickback per decision | kickback | 0.25 LSB | 0.005 | 0.001 | 0.029 | extracted comparator and array, schematic switch |
-| Kickback, worst of 10 mismatch samples | kickback | 0.25 LSB | 0.005 | | | extracted comparator and array, schematic switch |
-| Comparator threshold shift after a large decision | comparator_memory | 0.1 LSB | 0.014 | 0.014 | 0.010 | extracted comparator |
-| Comparator decision for 0.25 LSB at 0.5 V common mode | comparator_decision | 4 ns | 2.07 | 3.88 | 1.46 | extracted comparator |
-| Array span with comparator and switch loads | cdac_span | 1.0 Vpp | 1.117 | 1.121 | 1.113 | extracted array |
-| Wake-up, PD falling to READY | wakeup | 2 us | 1.36 | 1.36 | 1.36 | extracted core, schematic rest |
+| Kickback, comparator clock to latch trip | kickback | 0.25 LSB | 0.014 | 0.015 | 0.015 | extracted comparator and array, schematic switch |
+| Kickback, worst of 10 mismatch samples | kickback | 0.25 LSB | 0.080 | | | extracted comparator and array, schematic switch |
+| Worst DNL over 20 mismatch samples | model | 0.7 LSB | 0.30 | | | model |
+| SNDR at -0.5 dBFS near Nyquist | model | 54 dB | 59.53 | 59.92 | 58.73 | model |
+| SFDR at -0.5 dBFS near Nyquist (stretch) | model | 65 dB | 80.23 | 79.91 | 77.51 | model |
+| Wake-up, PD falling to READY | wakeup | 2 us | 1.359 | 1.360 | 1.359 | extracted core, schematic rest |
 | First READY code against the code 1 us later | wakeup | 1 LSB | 0 | 0 | 0 | extracted core, schematic rest |
 | Power-down current, both rails | pd_current | 5 uA | | | 2.48 | gate-level logic |
 | Power-down nodes that follow their start and reach a gate or port | pd_current | 0 | 0 | 0 | 0 | gate-level logic |
-| Power at 5 MS/s, both rails | power | 1.0 mW | 0.53 | | | gate-level logic |
+| Power at 5 MS/s, both rails | power | 1.0 mW | 0.530 | | | gate-level logic |
+| Codes of the power bench's frames against the ideal transfer | power | 4 LSB | 1 | | | gate-level logic |
 | Reference loop phase margin | opamp_loop | 55 deg | 75.7 | 76.5 | 74.6 | schematic |
 | Bias start-up to 5 % of the final current | bias_startup | 1.0 us | 0.14 | 0.15 | 0.13 | schematic |
 | Comparator input noise, estimated from .noise (stretch) | comparator_noise | 200 uV | 174 | 125 | 241 | extracted comparator |
-| Slowest bottom-plate time constant | cdac_settling | 0.5 ns | 0.42 | 0.47 | 0.40 | extracted array |
-| Top-plate residual 6.5 ns after the MSB switch | cdac_settling | 0.25 LSB | 0.015 | 0.027 | 0.005 | extracted array |
-| Tracking SNDR of the sampling switch near Nyquist | bootstrap_tracking | 65 dB | 90.3 | 93.3 | 86.9 | extracted array |
-| On-resistance spread over 0.55 to 1.05 V | bootstrap_tracking | 20 ohm | 4.3 | 8.5 | 3.0 | extracted array |
-| Sampling switch node below VSS | bootstrap_rails | 100 mV | 35 | 52 | 35 | schematic switch |
-| Unboosted switch node above VDD | bootstrap_rails | 100 mV | 42 | 53 | 23 | schematic switch |
-| Largest VGS or VDS in the switch | bootstrap_rails | 1.65 V | 1.17 | 1.30 | 1.15 | schematic switch |
-| Held samples against their best-fit line | bootstrap_rails | 0.25 LSB | 0.09 | 0.06 | 0.14 | extracted array |
+| Comparator threshold shift after a large decision | comparator_memory | 0.1 LSB | 0.014 | 0.014 | 0.010 | extracted comparator |
+| Array span with the trim, extracted comparator as load | cdac_span | 1.03 to 1.06 Vpp | 1.043 | 1.048 | 1.038 | extracted array and comparator |
+| Slowest bottom-plate time constant | cdac_settling | 0.5 ns | 0.42 | 0.47 | 0.41 | extracted array |
+| Top-plate residual 6.5 ns after the MSB switch | cdac_settling | 0.25 LSB | 0.012 | 0.002 | 0.024 | extracted array |
+| Tracking SNDR of the sampling switch near Nyquist | bootstrap_tracking | 65 dB | 92.1 | 94.4 | 88.3 | extracted array |
+| On-resistance spread over 0.55 to 1.05 V | bootstrap_tracking | 20 ohm | 4.8 | 9.5 | 3.4 | extracted array |
+| Sampling switch node below VSS | bootstrap_rails | 100 mV | 35 | 56 | 40 | schematic switch |
+| Unboosted switch node above VDD | bootstrap_rails | 100 mV | 42 | 53 | 26 | schematic switch |
+| Largest VGS, VGD or VDS in the switch over the whole run | bootstrap_rails | 1.65 V | 1.54 | 1.56 | 1.56 | schematic switch |
+| Held samples against their best-fit line | bootstrap_rails | 0.25 LSB | 0.08 | 0.06 | 0.12 | extracted array |
 | VREF1 error 6.5 ns after the MSB group draws its charge | ref_settling | 0.24 mV | 0.100 | 0.087 | 0.118 | schematic |
+| Logic testbench around the model, failures | logic_bench | 0 | 0 | | | RTL and model |
+| Unknown outputs after RESET in Icarus | logic_reset | 0 | 0 | | | RTL |
+| Setup slack, slow and fast corners, 5 % derate | logic_flow | 0 ns | -0.100 | | | routed logic |
+| Hold slack, slow and fast corners, 5 % derate | logic_flow | 0 ns | 0.115 | | | routed logic |
+| Routing violations | logic_flow | 0 | 0 | | | routed logic |
+
+The logic rows run once, at the flow's own Liberty corners (slow 1.08 V at
+125 C, fast 1.32 V at -40 C), and are printed in the tt column. Two rows are
+not met. The setup slack of the routed logic is -0.100 ns, because the flow
+holds CLKB to the switch controls to 0.54 ns (the plan's 1.5 ns from register
+to switched bottom plate less the cdac_driver's 0.96 ns at ss_cold) and the
+routed path takes 0.64 ns at the slow corner. Four attempts on the logic side
+are in doc/failures.rst, and a faster driver is the next one. The comparator
+noise stretch figure misses at ff_hot. Both stand in signoff/pending.
+
+The kickback figure is the largest differential top-plate excursion from the
+comparator clock's rising edge to the latch trip, for inputs within 1 LSB of
+threshold at 0.8 and 0.5 V common mode, after a decision of either sign. With
+the dummies' gates on VSS (make kickback_dummies, a patched copy) it reads
+0.049, 0.069 and 0.040 LSB at tt, ss_cold and ff_hot (run on 2026-12-23 on the
+design of this CI run) against 0.014 to 0.015 LSB as drawn, so the dummies
+cancel 63 to 78 % of the kick.
+The step left between decisions is printed apart as hold_step_lsb (0.005,
+0.001 and 0.028 LSB).
 
 pd_current counts a node as floating when its power-down level follows its
 starting level and it reaches a MOS gate or a block port (the kit cells' pins
 included), read from the netlists as simulated. Nodes that reach only the
 diffusions of off devices, such as the series-stack nodes inside the kit's
-standard cells, cannot turn anything on and are printed apart as stack_nodes
-(98 to 318 at the three corners).
+standard cells, cannot turn anything on and are printed apart as stack_nodes.
 
-The gain error is larger than with the estimated loads because the drawn
-array's top-plate parasitic is 20 fF a side instead of the budgeted 160 fF, so
-the span is 1.12 Vpp and the 1.0 Vpp input uses about 90 % of the codes.
+The drawn array's own top-plate parasitic is 20 fF a side, far below the
+planned 160 fF, so four ring units a side are drawn as a top-plate trim. The
+span is then 1.04 Vpp and the gain error about -4 %, which leaves room for a
+3-sigma comparator offset at each end of the span.
 
 Under mismatch (make dc_codes_mismatch, three fixed-seed samples at tt, about
-1030 to 1070 s of CPU each) the 16 DC inputs give INL of 0.49 to 0.89 LSB and
-offsets of -2.6 to +3.2 LSB:
+1030 to 1070 s of CPU each) the 16 DC inputs gave INL of 0.49 to 0.89 LSB and
+offsets of -2.6 to +3.2 LSB. These runs were made on the design before the
+top-plate trim and have not been repeated since:
 
 | Run | Codes of +1, -1, +3, -3, ... +15, -15 /32 V | INL |
 |---|---|---|
@@ -84,9 +115,45 @@ offsets of -2.6 to +3.2 LSB:
 | sample 2 | 544 485 603 427 662 368 720 309 779 250 838 191 897 133 955 74 | 0.49 |
 | sample 3 | 540 481 599 422 657 364 715 305 774 247 832 188 891 130 949 71 | 0.86 |
 
-The model rows (model agreement, DNL, SNDR, SFDR) and the logic rows (testbench
-around the model, reset test, flow) have no bench yet and are listed in
-signoff/pending with the other open items.
+## Model
+
+The real-number model (model/sar_adc_model.sv, described in doc/model.rst)
+contains rtl/sar_logic.sv unchanged and has the macro's pins and timing, so a
+chip simulation can put it in the macro's place. It runs in Verilator and in
+Icarus. The model bench characterises the blocks at its own corner and sample:
+each group's weight as its top-plate step in place, with the extracted array
+and comparator, both sampling switches, both drivers and the reference buffer
+attached and the comparator clocked, the sampling transfer and tracking term
+of the switch, VREF1 and the taps as loaded, the comparator's offset and its
+noise from .noise, and the kickback deck's figure. It then runs the model. Its
+comparator noise is estimated from .noise (ngspice has no periodic noise
+analysis and its devices are silent in transient), and the bench prints a line
+that says so. dc_codes runs the same characterisation at its corner and the
+model on its 16 inputs with the noise off. No model parameter is fitted to the
+codes that the model is compared with.
+
+| Model run (CI run above) | CPU |
+|---|---|
+| one 4096-point SNDR record | 0.1 s |
+| one 1024-code DNL ramp | 1.2 to 1.7 s |
+| characterisation at a corner (weights, offset, noise, kickback) | 143 to 159 s |
+| characterisation of a mismatch sample (weights and divider only) | 35 s on average, 696 s for all 20 |
+
+## Logic
+
+rtl/sar_logic.sv goes through the kit's stock OpenROAD flow by
+scripts/logic/flow.sh (constraints in flow/sar_logic), with CORNERS slow and
+fast and a 5 % derate, in about 75 s. The SDC holds CLKB to SAMPLE, CONV and
+the switch controls to 0.54 ns. The transistor benches delay the cosimulated
+logic's outputs by exactly that 0.54 ns, with the bridges and kit buffers added
+on top (1.22 ns from the CLKB pin to D9 in a dc_codes run at ss_cold), so they hold for any
+routed delay that the flow accepts, and a unit test fails if the two values
+differ. logic_reset is an Icarus reset test that counts every output that is
+unknown after RESET. logic_bench is a self-checking testbench around the model
+with conversions, clipping beyond the span, PD inside a frame, BIASOK low and
+falling, RESET and the wake count. `make pd_edge_sweep` runs PD and RESET
+edges at 36 offsets across a CLKB period on the routed netlist with its SDF
+delays at the slow and fast corners, with no failure (doc/review_runs.rst).
 
 ## Pins
 
@@ -109,7 +176,7 @@ signoff/pending with the other open items.
 | Block | File | Function |
 |---|---|---|
 | bootstrap_switch | cells/bootstrap_switch.spice | top-plate sampling switch with a boosted gate, one per side |
-| cdac_array | cells/cdac_array.spice | 2 x 66 cap_cmim units of 20 fF with a dummy ring (generated by scripts/gen_cdac_array.py) |
+| cdac_array | cells/cdac_array.spice | 2 x 66 cap_cmim units of 20 fF, a top-plate trim of 4 units a side and a dummy ring (generated by scripts/gen_cdac_array.py) |
 | cdac_driver | cells/cdac_driver.spice | bottom-plate switches of one side: sg13_hv VREF1 switches behind level shifters, break before make |
 | comparator | cells/comparator.spice | integrating NMOS-input preamplifier, latch, kickback dummies, output hold latch |
 | ref_opamp | cells/ref_opamp.spice | Miller-compensated two-stage op-amp on sg13_hv |
@@ -120,6 +187,7 @@ signoff/pending with the other open items.
 | ref_buffer | cells/ref_buffer.spice | op-amp, follower and both dividers |
 | sar_adc | cells/sar_adc.spice | the macro, with sg13g2_lgcp_1 clock gates and one sg13g2_nor3_1 comparator clock |
 | sar_logic | rtl/sar_logic.sv | frame sequencer, SAR register, output register, wake-up counter |
+| sar_adc_model | model/sar_adc_model.sv | real-number model of the macro with sar_logic inside |
 
 The two followers drive one VREF1 node, so both arrays switch from the same
 reference and a follower offset cannot open a mid-scale step.
@@ -139,7 +207,10 @@ The array places 14 x 13 units of 3.6 um square on a 6.0 x 6.4 um pitch
 (87 x 101 um). Side P fills the left half and side N is its mirror image. Each
 group of two or more units is point-symmetric about the centre of its half,
 and the single units of groups 4 to 1 sit on the middle cells. A ring of
-dummies with both plates on VSS surrounds the field. Every top plate has the
+dummies surrounds the field. Four ring units of the top row on each side (at
+the same places in both halves) are the top-plate trim, with their top plates
+on TOPP or TOPN and their bottom plates on VSS, and the other 42 dummies have
+both plates on VSS. Every top plate has the
 same TopVia2 and TopMetal2 strap segment to TOPP or TOPN, and each column holds
 Metal3 tracks for its own groups only, at the widest spacing, so the bottom
 plates couple little to each other. Each unit stays its own cap_cmim in the
@@ -149,7 +220,8 @@ extraction, and the groups agree within 0.17% per unit.
 |---|---|---|
 | Unit capacitance | 20.3 fF | 20 fF |
 | Top-plate parasitic to VSS and the other side | 20.4 fF a side, 1.55% of the array | 160 fF, 12% |
-| Span with comparator input and switch output as loads (cdac_span) | 1.117 Vpp | at least 1.0 Vpp |
+| Span with the extracted comparator and the switch output as loads, before the trim | 1.103 Vpp | |
+| Span with the trim (cdac_span) | 1.043 Vpp | 1.03 to 1.06 Vpp |
 | Bottom-plate load of groups 9 to 6 | 73, 64, 41, 30 fF | |
 
 ![comparator](doc/comparator_layout.png)
@@ -165,21 +237,24 @@ the extraction is 0.15 mV at 0.8 V common mode.
 ## Setting up and running
 
 The project uses the tools of this machine (ngspice 45, Verilator, Yosys with
-read_slang, Icarus Verilog, Python 3 with its standard library only) and the kit in
-$PDK_ROOT. It installs no apt or pip package. Two commands do the whole set-up from a
-fresh clone:
+read_slang, Icarus Verilog, the kit's stock OpenROAD flow in $FLOW_HOME, Python
+3 with its standard library only) and the kit in $PDK_ROOT. CI installs no apt
+or pip package. Two commands do the whole set-up from a fresh clone:
 
 ```
-make dc_codes    # builds the logic, then converts the 16 DC inputs at typical and prints codes and INL
-make test        # builds the logic, then runs the unit tests and the logic testbench
+make dc_codes    # builds the logic, then converts the 16 DC inputs at typical, runs the model beside them and prints codes, INL and model_error_lsb
+make test        # builds the logic and the model, then runs the unit tests and the logic testbench
 ```
 
-`make dc_codes` takes about 10 minutes of one core. `make signoff` runs the whole
-sign-off, which CI (.ci/run) also runs.
+`make dc_codes` takes about 17 minutes of one core. `make signoff` runs the
+whole sign-off, which CI (.ci/run) also runs. The datasheet's plots are drawn
+by scripts/plot_datasheet.py and scripts/plot_model.py from the folders of a
+sign-off run. They need matplotlib (pip install matplotlib==3.10.8), which CI
+neither installs nor runs.
 
-The runs that are too long for CI are make targets over sweeps/sweeps.toml,
-which adds the crossing corners and the long benches to the sign-off
-configuration. Their results are in doc/review_runs.rst.
+The runs that are too long for CI are make targets, most of them over
+sweeps/sweeps.toml, which adds the crossing corners and the long benches to the
+sign-off configuration. Their results are in doc/review_runs.rst.
 
 | Target | Run |
 |---|---|
@@ -189,6 +264,8 @@ configuration. Their results are in doc/review_runs.rst.
 | `make supply_order` | VDDA ramped over 1 us and 1 ms with VDD absent, then VDD |
 | `make vdda_late` | wake-up with VDDA 3 us late |
 | `make stress` | largest terminal voltages in a whole-macro wake-up at ff_hot |
+| `make kickback_dummies` | kickback on a patched copy with the comparator's dummy gates on VSS |
+| `make pd_edge_sweep` | PD and RESET edges at 36 offsets across a CLKB period, routed logic with its SDF delays |
 
 ## Sign-off
 
@@ -196,22 +273,38 @@ The project needs the `signoff` command, which judges every row of the
 specification from the benches in signoff/sar_adc.toml. Only a last line of
 SIGNOFF PASS is signed off. Until then the run ends in SIGNOFF OPEN, and
 signoff/pending lists every unmet figure and every part not built yet, with its
-reason.
+reason. Four planted faults, each a patch applied to a copy, are caught in CI:
+the bias start-up device's gate (bias_startup), an MSB unit of the array on
+group 8's track (LVS of the array), the divider's quarter tap one segment too
+high (sndr, 50.7 dB at every corner when run by hand) and the wake count
+running while BIASOK is low (logic_bench).
+
+`signoff run signoff/sar_adc.toml --release`, run on the same clean clone
+right after that CI run, ended in SIGNOFF FAIL: 30 of the 31 spec items passed,
+and logic_setup_slack (-0.100 ns), which is open in signoff/pending, fails
+because a release allows nothing open. No release is cut.
 
 ## CPU time
 
-Each ngspice run uses one thread. The table gives the analysis time that ngspice
-reports for each bench in the whole `signoff run` of .ci/run on a clean clone
-on 2026-12-23, where eight jobs shared the machine's eight cores with three
-more whole-macro runs of make dc_codes_mismatch, so each figure is higher than
-on a quiet core.
+Each ngspice run uses one thread. The table gives the elapsed time of each
+bench in the whole `signoff run` of .ci/run above, where eight jobs shared the
+machine's eight cores, so each figure is higher than on a quiet core. For
+dc_codes and the model it is the time that the bench's command reports for
+its simulations.
 
 | Bench | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| dc_codes (whole macro, cosimulated logic) | 3.29 us | 1031 s | 1021 s | 990 s |
-| wakeup (whole macro, cosimulated logic) | 2.75 us | 782 s | 787 s | 745 s |
-| pd_current (whole macro, gate-level logic, three runs) | 3 x 0.5 us | 453 s | 589 s | 469 s |
-| power (whole macro, gate-level logic) | 0.875 us | 565 s | | |
-| kickback, comparator_memory, bootstrap_rails | | 1 to 9 s each | | |
+| dc_codes (whole macro, cosimulated logic, then the model's characterisation) | 3.29 us | 976 s | 1020 s | 933 s |
+| wakeup (whole macro, cosimulated logic) | 2.75 us | 655 s | 689 s | 615 s |
+| pd_current (whole macro, gate-level logic, three runs) | 3 x 0.5 us | 406 s | 470 s | 420 s |
+| power (whole macro, gate-level logic) | 0.885 us | 512 s | | |
+| model (characterisation and model) | | 143 s | 159 s | 148 s |
+| model, 20 mismatch samples at tt | | 696 s in all | | |
+| kickback | | 69 s | 74 s | 72 s |
+| kickback, 10 mismatch samples at tt | | 899 s in all | | |
+| logic_flow (stock flow, two cores) | | about 75 s of wall time | | |
+| other benches, all corners together | | 470 s | | |
 
-That CI run took 1180 s of wall time.
+That CI run took 1667 s of wall time and 170.6 minutes of CPU (user and
+system time of .ci/run and its children), within the 200 minutes that keep a
+two-core machine inside CI's 120 minutes.
