@@ -208,18 +208,18 @@ The array places 14 x 13 units of 3.6 um square on a 6.0 x 6.4 um pitch
 group of two or more units is point-symmetric about the centre of its half,
 and the single units of groups 4 to 1 sit on the middle cells. A ring of
 dummies surrounds the field. Four ring units of the top row on each side (at
-the same places in both halves) are the top-plate trim, with their top plates
+mirrored places in both halves) are the top-plate trim, with their top plates
 on TOPP or TOPN and their bottom plates on VSS, and the other 42 dummies have
-both plates on VSS. Every top plate has the
-same TopVia2 and TopMetal2 strap segment to TOPP or TOPN, and each column holds
-Metal3 tracks for its own groups only, at the widest spacing, so the bottom
-plates couple little to each other. Each unit stays its own cap_cmim in the
+both plates on VSS. Every top plate has the same TopVia2 and TopMetal2 strap
+segment to TOPP or TOPN, and each column holds Metal3 tracks for its own
+groups only, at the widest spacing, so the bottom plates couple little to each
+other. Each unit stays its own cap_cmim in the
 extraction, and the groups agree within 0.17% per unit.
 
 | Figure (extracted, tt) | Value | Budget |
 |---|---|---|
 | Unit capacitance | 20.3 fF | 20 fF |
-| Top-plate parasitic to VSS and the other side | 20.4 fF a side, 1.55% of the array | 160 fF, 12% |
+| Top-plate wiring parasitic to VSS and the other side, without the trim | 20.4 fF a side, 1.55% of the array | |
 | Span with the extracted comparator and the switch output as loads, before the trim | 1.103 Vpp | |
 | Span with the trim (cdac_span) | 1.043 Vpp | 1.03 to 1.06 Vpp |
 | Bottom-plate load of groups 9 to 6 | 73, 64, 41, 30 fF | |
