@@ -25,6 +25,10 @@ xls SW lsout gate VDD VDDA VSS level_shifter
 * 0.3 um a unit for tau near 0.4 ns with the followers, L 0.6 um because the gate sees all of VDDA
 xmref B gate VREF VSS sg13_hv_nmos w={wref} l=0.6u as={wref*0.34u} ad={wref*0.34u} ps={2*wref+0.68u} pd={2*wref+0.68u}
 
+* extra switch-gate discharge from SW: the shifter's xmn1 alone sees only VDD on its gate, so group 9 took 0.96 ns at ss_cold
+* width 0.35 of the switch for 0.65 ns at ss_cold, more slows the gate's rise through its drain and group 9 nears the 0.5 ns tau
+xmdis gate SW VSS VSS sg13_hv_nmos w={max(0.3u,0.35*wref)} l=0.6u as={max(0.3u,0.35*wref)*0.34u} ad={max(0.3u,0.35*wref)*0.34u} ps={2*max(0.3u,0.35*wref)+0.68u} pd={2*max(0.3u,0.35*wref)+0.68u}
+
 * break before make: node ready rises only once the switch gate has fallen
 xmdet ready gate VSS VSS sg13_hv_nmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xmpr ready swb VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.9u pd=1.9u
