@@ -266,9 +266,10 @@ Setup slack of the routed logic
    port buffers and 50 ps of uncertainty gave -0.371 ns of setup slack, a tree
    of sg13g2_buf_8 and sg13g2_buf_16 without uncertainty -0.223 ns, the
    switch-control flops driving their ports without buffers -0.123 ns, and a
-   tree of sg13g2_buf_16 alone -0.100 ns, which was kept. The row stays open.
-   The remaining path lies in the driver, whose break-before-make waits for
-   the level-shifted switch gate to fall below the sg13_hv threshold.
+   tree of sg13g2_buf_16 alone -0.100 ns, which was kept. The remaining path
+   lay in the driver, whose break-before-make waited for the level-shifted
+   switch gate to fall below the sg13_hv threshold. With the faster driver
+   below (0.65 ns) the constraint is 0.80 ns.
 
 Driver delay against the setup budget
    The cdac_driver took 0.96 ns at ss_cold from SW rising to its group 9
@@ -279,10 +280,11 @@ Driver delay against the setup budget
    gate reached 0.7 V only 1.98 ns after SW. An sg13_hv NMOS (xmdis, L
    0.6 um) driven from SW now discharges the switch gate alongside the
    shifter, 0.35 of the switch width and never under 0.3 um. Group 9 takes
-   0.65 ns at ss_cold, 0.26 ns at tt and 0.15 ns at ff_hot, and every group
-   from 4 to 8 is faster. A wider device slows the gate's rise through its
-   drain, so 0.5 of the switch width gave 0.61 ns but a group 9 time constant
-   of 0.497 ns against 0.5 ns, and the width of the switch itself gave
-   0.522 ns. The current through the group 9 switch while the pull-down
+   0.65 ns at ss_cold, 0.26 ns at tt and 0.15 ns at ff_hot. Group 4 alone
+   takes 0.54 ns at ss_cold (0.57 ns before), and groups 5 to 8 switched
+   together 0.52 to 0.55 ns. A wider device slows the gate's rise through its
+   drain: 0.5 of the switch width gave 0.61 ns with a group 9 time constant
+   of 0.497 ns against 0.5 ns, and the full switch width 0.31 ns with
+   0.579 ns. The current through the group 9 switch while the pull-down
    turns on fell from 243 to 66 uA at ss_cold, 582 to 329 uA at tt and 710
    to 569 uA at ff_hot, because the switch is off sooner.

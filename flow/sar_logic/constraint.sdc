@@ -2,10 +2,11 @@ current_design sar_logic
 
 set clock_period [expr 1000.0 / 60.0]
 
-# The cdac_driver takes 0.96 ns from SW rising to its bottom plate leaving
-# VREF1 (cdac_settling, ss_cold), so 0.54 ns of the 1.5 ns register to
-# bottom plate budget are left for CLKB to the switch controls.
-set switch_delay_max 0.54
+# The cdac_driver takes 0.65 ns from SW rising to its bottom plate leaving
+# VREF1 (cdac_settling, ss_cold), so 0.85 ns of the 1.5 ns register to
+# bottom plate budget are left for CLKB to the switch controls. 0.80 ns is
+# set, which keeps 50 ps for the driver at the crossings of the corners.
+set switch_delay_max 0.80
 
 create_clock -name CLKB -period $clock_period [get_ports CLKB]
 if { [info exists ::clock_tree_built] && $::clock_tree_built } {
