@@ -46,9 +46,10 @@ covers the finding, and says where that does not exist yet.
      - high
      - bias_gen raises BIASOK once its current is established, the wake-up
        counter counts only while BIASOK is high, and READY falls with BIASOK.
-     - Logic testbench cases with BIASOK low and falling (Icarus, make test),
-       and the wake-up run with VDDA 3 us late outside CI (make vdda_late),
-       recorded in the review runs.
+     - logic_bench cases with BIASOK low and falling (around the model, in
+       CI), the planted fault wake_count_without_biasok that logic_bench
+       catches, and the wake-up run with VDDA 3 us late outside CI (make
+       vdda_late), recorded in the review runs.
    * - 4
      - Clocks gated by PD in plain gates give runt pulses, and the comparator
        clock stays high through power-down with the preamplifier outputs
@@ -58,9 +59,11 @@ covers the finding, and says where that does not exist yet.
        comparator clock is one sg13g2_nor3_1 of CLKB, NOT CONV and PD. PD or
        RESET clears the frame state at once and is released through two
        flops.
-     - pd_floating at every corner in CI and logic testbench cases of PD
-       inside a frame. The gate-level sweep of PD edges across CLKB edges is
-       not built yet and stays open.
+     - pd_floating at every corner in CI, logic_bench cases of PD inside a
+       frame, and make pd_edge_sweep (PD and RESET edges at 36 offsets on
+       the routed netlist with its SDF delays, no failure, run on the
+       netlist routed under the earlier 0.54 ns constraint), recorded in the
+       review runs.
    * - 5
      - In power-down FB and the op-amp's input-pair source lie between off
        devices and keep their starting level for tens of microseconds.
@@ -104,10 +107,14 @@ covers the finding, and says where that does not exist yet.
        controls. A delay 1.5 ns longer than simulated at ss_cold multiplies
        the settling residual by about 6.5.
      - high
-     - The CLKB to switch-control delay is to be constrained in the logic
-       flow, included in the 8.33 ns budget, and the routed delay of each
-       corner applied to the d_cosim outputs.
-     - Not built yet (logic flow), listed as pending.
+     - The logic flow constrains CLKB to the switch controls to 0.80 ns,
+       which leaves the cdac_driver's 0.65 ns at ss_cold inside the 1.5 ns
+       from register to switched bottom plate. The transistor benches delay
+       the d_cosim outputs by that maximum, with the bridges and buffers on
+       top, so they hold for any routed delay that the flow accepts.
+     - logic_setup_slack at the flow's slow and fast corners in CI, a unit
+       test that the cosimulation delay equals the constraint, and
+       dc_codes, wakeup and cdac_settling at every corner with that delay.
    * - 10
      - The model for the sndr row has no sampling switch, so a weak boost at
        ss_cold with an even on-resistance variation of 400 ohm over the input

@@ -144,16 +144,21 @@ codes that the model is compared with.
 rtl/sar_logic.sv goes through the kit's stock OpenROAD flow by
 scripts/logic/flow.sh (constraints in flow/sar_logic), with CORNERS slow and
 fast and a 5 % derate, in about 75 s. The SDC holds CLKB to SAMPLE, CONV and
-the switch controls to 0.54 ns. The transistor benches delay the cosimulated
-logic's outputs by exactly that 0.54 ns, with the bridges and kit buffers added
-on top (1.22 ns from the CLKB pin to D9 in a dc_codes run at ss_cold), so they hold for any
-routed delay that the flow accepts, and a unit test fails if the two values
+the switch controls to 0.80 ns: the plan allows 1.5 ns from the register to the
+switched bottom plate, the cdac_driver takes 0.65 ns of it at ss_cold, and
+50 ps are kept for the crossings of the corners. The routed path takes 0.65 ns
+at the slow corner and 0.27 ns at the fast one. The transistor benches delay
+the cosimulated logic's outputs by exactly that 0.80 ns, with the bridges and
+kit buffers added on top, so they hold for any routed delay that the flow
+accepts, and a unit test fails if the two values
 differ. logic_reset is an Icarus reset test that counts every output that is
 unknown after RESET. logic_bench is a self-checking testbench around the model
 with conversions, clipping beyond the span, PD inside a frame, BIASOK low and
 falling, RESET and the wake count. `make pd_edge_sweep` runs PD and RESET
 edges at 36 offsets across a CLKB period on the routed netlist with its SDF
-delays at the slow and fast corners, with no failure (doc/review_runs.rst).
+delays at the slow and fast corners. It found no failure on the netlist routed
+under the earlier constraint of 0.54 ns (doc/review_runs.rst) and has not been
+repeated on the present one.
 
 ## Pins
 
