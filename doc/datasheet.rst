@@ -199,17 +199,21 @@ gated CLKB.
 .. figure:: wakeup.png
 
    PD, READY, VREF1 and the code D in a wake-up at tt with a +15/32 V input
-   (transistors, signoff sim wakeup at commit 38b8d05).
+   (transistors, signoff sim wakeup at commit 38b8d05, where the cosimulated
+   logic was delayed by 0.54 ns instead of 0.80 ns; READY rose at 1.359 us
+   there and at 1.360 us in the CI run at 0ca325f).
 
 Results
 -------
 
 Every figure below comes from the whole sign-off run of the CI script on a
-clean clone at commit 38b8d05 on 2026-12-23. Transistor figures simulate the
+clean clone at commit 0ca325f on 2026-12-23. Transistor figures simulate the
 comparator and the capacitor array from their extracted layouts (capacitance
 only) and the other blocks as schematics with junction areas and estimated
 wire loads. Model figures come from the real-number model with parameters
-from block simulations at the same corner and sample.
+from block simulations at the same corner and sample. That run ended in
+SIGNOFF PASS for the macro, the comparator and the capacitor array, with every
+binding row met.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -241,7 +245,7 @@ from block simulations at the same corner and sample.
      - transistors
    * - Worst DNL over 20 mismatch samples
      - 0.7 LSB
-     - 0.30
+     - 0.32
      -
      -
      - model
@@ -253,9 +257,9 @@ from block simulations at the same corner and sample.
      - model
    * - SFDR at -0.5 dBFS near Nyquist (stretch)
      - 65 dB
-     - 80.2
-     - 79.9
-     - 77.5
+     - 78.1
+     - 78.9
+     - 77.1
      - model
    * - Model against transistors, 16 DC codes
      - 1 LSB
@@ -265,7 +269,7 @@ from block simulations at the same corner and sample.
      - model and transistors
    * - Wake-up, PD falling to READY
      - 2 us
-     - 1.359
+     - 1.360
      - 1.360
      - 1.359
      - transistors
@@ -289,7 +293,7 @@ from block simulations at the same corner and sample.
      - transistors, gate-level logic
    * - Power at 5 MS/s, both rails
      - 1.0 mW
-     - 0.530
+     - 0.528
      -
      -
      - transistors, gate-level logic
@@ -325,13 +329,13 @@ from block simulations at the same corner and sample.
      - RTL in Icarus
    * - Setup slack of the routed logic
      - 0 ns
-     - -0.100 (missed)
+     - 0.149
      -
      -
      - stock flow, slow and fast corners
    * - Hold slack of the routed logic
      - 0 ns
-     - 0.115
+     - 0.121
      -
      -
      - stock flow, slow and fast corners
@@ -345,10 +349,10 @@ from block simulations at the same corner and sample.
 The SNDR is estimated with comparator noise from .noise, because ngspice has
 no periodic noise analysis and its devices are silent in transient. The
 logic's figures come from its own Liberty corners (1.08 V at 125 C and 1.32 V
-at -40 C) with a 5 % derate. The setup slack misses because the constraint
-from CLKB to the switch controls (0.54 ns) leaves the cdac_driver's 0.96 ns
-inside the 1.5 ns allowed from the register to the switched bottom plate,
-while the routed path takes 0.64 ns.
+at -40 C) with a 5 % derate. The constraint from CLKB to the switch controls
+(0.80 ns) leaves the cdac_driver's 0.65 ns at ss_cold inside the 1.5 ns
+allowed from the register to the switched bottom plate, and the routed path
+takes 0.65 ns at the slow corner.
 
 .. list-table:: Reported figures
    :header-rows: 1
@@ -391,27 +395,27 @@ at each end of the span, so neither end code is lost to offset.
 .. figure:: dc_codes.png
 
    Codes and distance from the best-fit line of the 16 DC conversions at the
-   three corners (transistors, CI run at commit 38b8d05).
+   three corners (transistors, CI run at commit 0ca325f).
 
 .. figure:: model_dnl.png
 
-   DNL of the 20 mismatch samples at tt (model, CI run at commit 38b8d05).
+   DNL of the 20 mismatch samples at tt (model, CI run at commit 0ca325f).
 
 .. figure:: model_spectrum.png
 
    Spectrum of a -0.5 dBFS sine near Nyquist at tt, 4096 samples, comparator
-   noise estimated from .noise (model, CI run at commit 38b8d05).
+   noise estimated from .noise (model, CI run at commit 0ca325f).
 
 .. figure:: model_agreement.png
 
    Model codes against transistor codes on the 16 DC inputs at tt (CI run at
-   commit 38b8d05).
+   commit 0ca325f).
 
 Mismatch and crossings
 ~~~~~~~~~~~~~~~~~~~~~~
 
 Kickback under 10 mismatch samples stays at or below 0.080 LSB, and the DNL
-of 20 samples of the capacitors and the divider at or below 0.30 LSB. The
+of 20 samples of the capacitors and the divider at or below 0.32 LSB. The
 16 DC conversions under three transistor-level mismatch samples gave INL of
 0.49 to 0.89 LSB and offsets of -2.6 to +3.2 LSB, run on the design before the
 top-plate trim (make dc_codes_mismatch). Each block's shortest bench also ran

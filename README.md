@@ -31,7 +31,7 @@ Source column says which blocks a figure rests on; signoff's own table calls
 every row of the macro's configuration "on the schematic" because the
 configuration is of kind models. The figures are those of the whole `signoff
 run` of .ci/run on a clean clone with an empty HOME on 2026-12-23, at commit
-38b8d05 (its spec/values.csv), at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold
+0ca325f (its spec/values.csv), at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold
 (1.08 V, 3.0 V, -20 C, worst-case passives) and ff_hot (1.32 V, 3.6 V, 85 C,
 best-case passives).
 
@@ -44,22 +44,22 @@ best-case passives).
 | Comparator offset, sigma of 20 mismatch samples (reported) | comparator_offset | none | 3.69 mV | | | extracted comparator |
 | Kickback, comparator clock to latch trip | kickback | 0.25 LSB | 0.014 | 0.015 | 0.015 | extracted comparator and array, schematic switch |
 | Kickback, worst of 10 mismatch samples | kickback | 0.25 LSB | 0.080 | | | extracted comparator and array, schematic switch |
-| Worst DNL over 20 mismatch samples | model | 0.7 LSB | 0.30 | | | model |
-| SNDR at -0.5 dBFS near Nyquist | model | 54 dB | 59.53 | 59.92 | 58.73 | model |
-| SFDR at -0.5 dBFS near Nyquist (stretch) | model | 65 dB | 80.23 | 79.91 | 77.51 | model |
-| Wake-up, PD falling to READY | wakeup | 2 us | 1.359 | 1.360 | 1.359 | extracted core, schematic rest |
+| Worst DNL over 20 mismatch samples | model | 0.7 LSB | 0.32 | | | model |
+| SNDR at -0.5 dBFS near Nyquist | model | 54 dB | 59.49 | 59.89 | 58.68 | model |
+| SFDR at -0.5 dBFS near Nyquist (stretch) | model | 65 dB | 78.09 | 78.90 | 77.06 | model |
+| Wake-up, PD falling to READY | wakeup | 2 us | 1.360 | 1.360 | 1.359 | extracted core, schematic rest |
 | First READY code against the code 1 us later | wakeup | 1 LSB | 0 | 0 | 0 | extracted core, schematic rest |
 | Power-down current, both rails | pd_current | 5 uA | | | 2.48 | gate-level logic |
 | Power-down nodes that follow their start and reach a gate or port | pd_current | 0 | 0 | 0 | 0 | gate-level logic |
-| Power at 5 MS/s, both rails | power | 1.0 mW | 0.530 | | | gate-level logic |
+| Power at 5 MS/s, both rails | power | 1.0 mW | 0.528 | | | gate-level logic |
 | Codes of the power bench's frames against the ideal transfer | power | 4 LSB | 1 | | | gate-level logic |
 | Reference loop phase margin | opamp_loop | 55 deg | 75.7 | 76.5 | 74.6 | schematic |
 | Bias start-up to 5 % of the final current | bias_startup | 1.0 us | 0.14 | 0.15 | 0.13 | schematic |
 | Comparator input noise, estimated from .noise (stretch) | comparator_noise | 200 uV | 174 | 125 | 241 | extracted comparator |
 | Comparator threshold shift after a large decision | comparator_memory | 0.1 LSB | 0.014 | 0.014 | 0.010 | extracted comparator |
 | Array span with the trim, extracted comparator as load | cdac_span | 1.03 to 1.06 Vpp | 1.043 | 1.048 | 1.038 | extracted array and comparator |
-| Slowest bottom-plate time constant | cdac_settling | 0.5 ns | 0.42 | 0.47 | 0.41 | extracted array |
-| Top-plate residual 6.5 ns after the MSB switch | cdac_settling | 0.25 LSB | 0.012 | 0.002 | 0.024 | extracted array |
+| Slowest bottom-plate time constant | cdac_settling | 0.5 ns | 0.44 | 0.49 | 0.42 | extracted array |
+| Top-plate residual 6.5 ns after the MSB switch | cdac_settling | 0.25 LSB | 0.008 | 0.001 | 0.017 | extracted array |
 | Tracking SNDR of the sampling switch near Nyquist | bootstrap_tracking | 65 dB | 92.1 | 94.4 | 88.3 | extracted array |
 | On-resistance spread over 0.55 to 1.05 V | bootstrap_tracking | 20 ohm | 4.8 | 9.5 | 3.4 | extracted array |
 | Sampling switch node below VSS | bootstrap_rails | 100 mV | 35 | 56 | 40 | schematic switch |
@@ -69,18 +69,16 @@ best-case passives).
 | VREF1 error 6.5 ns after the MSB group draws its charge | ref_settling | 0.24 mV | 0.100 | 0.087 | 0.118 | schematic |
 | Logic testbench around the model, failures | logic_bench | 0 | 0 | | | RTL and model |
 | Unknown outputs after RESET in Icarus | logic_reset | 0 | 0 | | | RTL |
-| Setup slack, slow and fast corners, 5 % derate | logic_flow | 0 ns | -0.100 | | | routed logic |
-| Hold slack, slow and fast corners, 5 % derate | logic_flow | 0 ns | 0.115 | | | routed logic |
+| Setup slack, slow and fast corners, 5 % derate | logic_flow | 0 ns | 0.149 | | | routed logic |
+| Hold slack, slow and fast corners, 5 % derate | logic_flow | 0 ns | 0.121 | | | routed logic |
 | Routing violations | logic_flow | 0 | 0 | | | routed logic |
 
 The logic rows run once, at the flow's own Liberty corners (slow 1.08 V at
-125 C, fast 1.32 V at -40 C), and are printed in the tt column. Two rows are
-not met. The setup slack of the routed logic is -0.100 ns, because the flow
-holds CLKB to the switch controls to 0.54 ns (the plan's 1.5 ns from register
-to switched bottom plate less the cdac_driver's 0.96 ns at ss_cold) and the
-routed path takes 0.64 ns at the slow corner. Four attempts on the logic side
-are in doc/failures.rst, and a faster driver is the next one. The comparator
-noise stretch figure misses at ff_hot. Both stand in signoff/pending.
+125 C, fast 1.32 V at -40 C), and are printed in the tt column. Every binding
+row is met. The comparator noise stretch figure misses at ff_hot and stands in
+signoff/pending. The slowest bottom-plate time constant at ss_cold (0.49 ns)
+has little margin left after the cdac_driver was made faster for the logic's
+setup budget (doc/failures.rst).
 
 The kickback figure is the largest differential top-plate excursion from the
 comparator clock's rising edge to the latch trip, for inputs within 1 LSB of
@@ -135,9 +133,9 @@ codes that the model is compared with.
 | Model run (CI run above) | CPU |
 |---|---|
 | one 4096-point SNDR record | 0.1 s |
-| one 1024-code DNL ramp | 1.2 to 1.7 s |
-| characterisation at a corner (weights, offset, noise, kickback) | 143 to 159 s |
-| characterisation of a mismatch sample (weights and divider only) | 35 s on average, 696 s for all 20 |
+| one 1024-code DNL ramp | 1.4 to 1.5 s |
+| characterisation at a corner (weights, offset, noise, kickback) | 143 to 151 s |
+| characterisation of a mismatch sample (weights and divider only) | 42 s on average, 846 s for all 20 |
 
 ## Logic
 
@@ -284,10 +282,11 @@ group 8's track (LVS of the array), the divider's quarter tap one segment too
 high (sndr, 50.7 dB at every corner when run by hand) and the wake count
 running while BIASOK is low (logic_bench).
 
-`signoff run signoff/sar_adc.toml --release`, run on the same clean clone
-right after that CI run, ended in SIGNOFF FAIL: 30 of the 31 spec items passed,
-and logic_setup_slack (-0.100 ns), which is open in signoff/pending, fails
-because a release allows nothing open. No release is cut.
+In the CI run above every configuration ended in SIGNOFF PASS (sar_adc,
+comparator and cdac_array). An earlier release run, `signoff run
+signoff/sar_adc.toml --release` at commit 38b8d05, ended in SIGNOFF FAIL on
+logic_setup_slack (-0.100 ns) alone, before the faster cdac_driver and the
+0.80 ns constraint.
 
 ## CPU time
 
@@ -299,17 +298,17 @@ its simulations.
 
 | Bench | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| dc_codes (whole macro, cosimulated logic, then the model's characterisation) | 3.29 us | 976 s | 1020 s | 933 s |
-| wakeup (whole macro, cosimulated logic) | 2.75 us | 655 s | 689 s | 615 s |
-| pd_current (whole macro, gate-level logic, three runs) | 3 x 0.5 us | 406 s | 470 s | 420 s |
-| power (whole macro, gate-level logic) | 0.885 us | 512 s | | |
-| model (characterisation and model) | | 143 s | 159 s | 148 s |
-| model, 20 mismatch samples at tt | | 696 s in all | | |
-| kickback | | 69 s | 74 s | 72 s |
-| kickback, 10 mismatch samples at tt | | 899 s in all | | |
+| dc_codes (whole macro, cosimulated logic, then the model's characterisation) | 3.29 us | 982 s | 1048 s | 956 s |
+| wakeup (whole macro, cosimulated logic) | 2.75 us | 616 s | 660 s | 641 s |
+| pd_current (whole macro, gate-level logic, three runs) | 3 x 0.5 us | 400 s | 452 s | 412 s |
+| power (whole macro, gate-level logic) | 0.885 us | 504 s | | |
+| model (characterisation and model) | | 145 s | 151 s | 143 s |
+| model, 20 mismatch samples at tt | | 846 s in all | | |
+| kickback | | 76 s | 73 s | 81 s |
+| kickback, 10 mismatch samples at tt | | 769 s in all | | |
 | logic_flow (stock flow, two cores) | | about 75 s of wall time | | |
-| other benches, all corners together | | 470 s | | |
+| other benches, all corners together | | 443 s | | |
 
-That CI run took 1667 s of wall time and 170.6 minutes of CPU (user and
+That CI run took 1694 s of wall time and 171.0 minutes of CPU (user and
 system time of .ci/run and its children), within the 200 minutes that keep a
 two-core machine inside CI's 120 minutes.
