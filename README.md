@@ -274,9 +274,10 @@ sign-off configuration. Their results are in doc/review_runs.rst.
 
 The project needs the `signoff` command, which judges every row of the
 specification from the benches in signoff/sar_adc.toml. Only a last line of
-SIGNOFF PASS is signed off. Until then the run ends in SIGNOFF OPEN, and
-signoff/pending lists every unmet figure and every part not built yet, with its
-reason. Four planted faults, each a patch applied to a copy, are caught in CI:
+SIGNOFF PASS is signed off. A binding row that is missed and listed in
+signoff/pending gives SIGNOFF OPEN instead. signoff/pending also lists the
+project's own open items (missed stretch figures, crossing cases, review finds
+not yet mended), each with its reason, which gate nothing. Four planted faults, each a patch applied to a copy, are caught in CI:
 the bias start-up device's gate (bias_startup), an MSB unit of the array on
 group 8's track (LVS of the array), the divider's quarter tap one segment too
 high (sndr, 50.7 dB at every corner when run by hand) and the wake count
