@@ -284,10 +284,11 @@ high (sndr, 50.7 dB at every corner when run by hand) and the wake count
 running while BIASOK is low (logic_bench).
 
 In the CI run above every configuration ended in SIGNOFF PASS (sar_adc,
-comparator and cdac_array). An earlier release run, `signoff run
-signoff/sar_adc.toml --release` at commit 38b8d05, ended in SIGNOFF FAIL on
-logic_setup_slack (-0.100 ns) alone, before the faster cdac_driver and the
-0.80 ns constraint.
+comparator and cdac_array). `signoff run signoff/sar_adc.toml --release`, run
+on the same clean clone at commit 0ca325f right after it, ended in SIGNOFF PASS
+(25.8 minutes of wall time). An earlier release run at commit 38b8d05 had ended
+in SIGNOFF FAIL on logic_setup_slack (-0.100 ns) alone, before the faster
+cdac_driver and the 0.80 ns constraint.
 
 ## CPU time
 
