@@ -116,10 +116,14 @@ seeds the noise, and ``noise_on 0`` turns it off.
      - V rms
      - 0
      - comparator_noise deck, estimated from .noise
-   * - kickback, memory
+   * - kickback
      - V
      - 0
-     - kickback deck; memory is not characterised
+     - kickback deck
+   * - memory
+     - V
+     - 0
+     - comparator_memory deck, half the difference of the thresholds after a low and after a high decision, at the worse common mode
    * - kick_imbalance, kick_scale
      - V/V
      - 0

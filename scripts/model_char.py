@@ -438,6 +438,18 @@ def write_parameters(path, parameters):
             handle.write(f"{name} {value:.9g}\n")
 
 
+def memory_from_thresholds(after_high_mv, after_low_mv):
+    """Memory in volts, positive when the comparator leans towards repeating its last decision.
+
+    The thresholds are the input differences at which OUTP goes high after a high and after a low
+    decision. A threshold that drops after a high decision favours another high one.
+    """
+    for value in (after_high_mv, after_low_mv):
+        if not math.isfinite(value) or abs(value) > 20:
+            raise ValueError(f"threshold {value} mV is outside the memory deck's window")
+    return (after_low_mv - after_high_mv) / 2 * 1e-3
+
+
 def characterise(folder, header, netlist, vdd, temperature_c, full=True):
     """Runs the block benches and returns the model parameters and the CPU time of each part.
 
@@ -466,4 +478,8 @@ def characterise(folder, header, netlist, vdd, temperature_c, full=True):
         parameters["comparator_noise"] = printed_value(output, "noise_uv") * 1e-6
         output, cpu["kickback"] = simulate(folder, "kickback", tree_deck("kickback", header, netlist))
         parameters["kickback"] = printed_value(output, "kickback_lsb") / 1024
+        output, cpu["comparator_memory"] = simulate(folder, "comparator_memory",
+                                                    tree_deck("comparator_memory", header, netlist))
+        parameters["memory"] = memory_from_thresholds(
+            printed_value(output, "threshold_after_high_mv"), printed_value(output, "threshold_after_low_mv"))
     return parameters, cpu

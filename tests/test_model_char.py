@@ -135,6 +135,21 @@ class Outputs(unittest.TestCase):
         self.assertEqual(lines[1:3], [".include /run/header.spice", ".include /run/cells.spice"])
 
 
+class Memory(unittest.TestCase):
+
+    def test_leaning_towards_last_decision_is_positive(self):
+        self.assertAlmostEqual(model_char.memory_from_thresholds(-0.02, 0.01), 15e-6)
+
+    def test_leaning_away_is_negative(self):
+        self.assertAlmostEqual(model_char.memory_from_thresholds(0.01, -0.02), -15e-6)
+
+    def test_threshold_outside_window_refused(self):
+        with self.assertRaises(ValueError):
+            model_char.memory_from_thresholds(0.0, 45.0)
+        with self.assertRaises(ValueError):
+            model_char.memory_from_thresholds(math.nan, 0.0)
+
+
 class Agreement(unittest.TestCase):
 
     def test_largest_difference_in_both_orders(self):
