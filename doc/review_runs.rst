@@ -313,9 +313,9 @@ PD inverter, both sg13g2_lgcp_1 gates, the sg13g2_nor3_1 comparator clock and
 the sg13g2_buf_8 clock buffer). OpenSTA writes one SDF for each Liberty corner
 from the routed parasitics, and every cell delay is annotated. A comparator
 model decides 2 ns after its clock rises and holds its decision, and each frame
-converts its own input. The run below was made on the netlist routed with CLKB
-to the switch controls constrained to 0.54 ns, before the constraint became
-0.80 ns with the faster cdac_driver, and has not been repeated since.
+converts its own input. The run below was made at commit 9ce5387 on the
+netlist routed with CLKB to the switch controls constrained to 0.80 ns. An
+earlier run on the netlist routed under 0.54 ns gave the same figures.
 
 PD rises at each of 36 offsets from a CLKB rising edge, in a different cycle of
 the frame each time, and falls again at the same offset after 300 ns or more.
