@@ -1,6 +1,8 @@
 comparator offset by threshold search
 * Each step evaluates once from reset and bisects the input difference on the decision. The sample's
 * mismatch stays fixed across alterparam and reset, so the search converges on this sample's threshold.
+* The search runs at 0.8 V common mode, where a conversion starts, and at 0.5 V, near which its last
+* decisions fall. The threshold of larger magnitude is printed, with its sign.
 
 .param vcm=0.8 vdiff=0
 
@@ -34,29 +36,45 @@ xlnp yn outn vddc vddc sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=2.92u
 .option method=gear
 
 .control
+let worst = 0
 save v(outp) v(outn)
 
-* bisection over +-20 mV, 12 steps to 10 uV
-let low = -20m
-let high = 20m
-let step = 0
-while step < 12
-  let middle = (low + high)/2
-  alterparam vdiff = $&middle
-  reset
-  tran 20p 11.5n
-  meas tran dp find v(outp) at=11.5n
-  meas tran dn find v(outn) at=11.5n
-  if dp > dn
-    let high = middle
-  else
-    let low = middle
+foreach cm 0.8 0.5
+  alterparam vcm = $cm
+
+  * bisection over +-20 mV, 12 steps to 10 uV
+  let low = -20m
+  let high = 20m
+  let step = 0
+  while step < 12
+    let middle = (low + high)/2
+    alterparam vdiff = $&middle
+    reset
+    tran 20p 11.5n
+    meas tran dp find v(outp) at=11.5n
+    meas tran dn find v(outn) at=11.5n
+    if dp > dn
+      let high = middle
+    else
+      let low = middle
+    end
+    destroy
+    let step = step + 1
   end
-  destroy
-  let step = step + 1
+
+  let threshold = (low + high)/2
+  let threshold_mv = 1e3*threshold
+  echo "cm $cm: threshold $&threshold_mv mV"
+  if abs(threshold) > 19.9m
+    echo "error: cm $cm threshold outside the search window"
+    quit 1
+  end
+  if abs(threshold) > abs(worst)
+    let worst = threshold
+  end
 end
 
-let offset_mv = 1e3*(low + high)/2
+let offset_mv = 1e3*worst
 print offset_mv
 rusage all
 .endc
