@@ -288,3 +288,21 @@ Driver delay against the setup budget
    0.579 ns. The current through the group 9 switch while the pull-down
    turns on fell from 243 to 66 uA at ss_cold, 582 to 329 uA at tt and 710
    to 569 uA at ff_hot, because the switch is off sooner.
+
+Comparator noise at ff_hot
+   The noise estimate of the extracted comparator read 241 uV at ff_hot and
+   0.8 V common mode against the specification's 200 uV, because the
+   integration to the latch trip is shortest there (0.59 ns, against 2.16 ns
+   at ss_cold and 0.5 V). Integrating capacitors of 4.5 um square (31 fF)
+   gave 228 uV but took 4.18 ns to decide at ss_cold, over the 4 ns limit.
+   Latch nmos three times as wide on top of them brought the decision back to
+   3.98 ns at 223 uV. Neither was kept. Every lever that lengthens the
+   integration at ff_hot (capacitance, a weaker tail) slows the decision at
+   ss_cold by about the same ratio, and a wider input pair loads the top
+   plates. Input devices 50% wider, resized in the extracted netlist, left a
+   span of 1.031 Vpp at ff_hot against the lower limit of 1.03 Vpp. Note that
+   the estimate's input-referred density rises above 1 GHz (6.3 nV/rtHz at
+   100 MHz, 20 nV/rtHz at 10 GHz at ff_hot), since the deck refers the noise
+   to the far side of its 1 kohm sources, whose pole with the comparator's
+   input capacitance divides the test signal. With 10 ohm sources the same
+   deck reads 191 uV at ff_hot, 144 uV at tt and 108 uV at ss_cold.
