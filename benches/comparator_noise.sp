@@ -5,6 +5,10 @@ comparator input-referred noise
 * by the integrator's sinc^2 response over the integration time Tint taken from a transient. For white
 * noise that is a bandwidth of 1/(2 Tint), and the flicker part is kept. The latch's own noise, divided
 * by the preamplifier's gain, is not included. Both common modes are run and the worse is printed.
+* The output density is referred to the comparator's own pins, INP against INN, through the transfer
+* of an .ac on the same grid. Referred to the far side of the 1 kohm sources instead, it would rise
+* about fourfold by 10 GHz, because their pole with the input capacitance divides the test signal,
+* while a decision sees a held top plate.
 
 .param vcm=0.8 vmid=0.9
 
@@ -47,6 +51,7 @@ lhp hp xdut.fp 1e9
 
 .control
 set worst = 0
+set done = 0
 foreach cm 0.8 0.5
   alterparam vcm = $cm
   reset
@@ -65,30 +70,39 @@ foreach cm 0.8 0.5
   set tintval = "$&tint"
   set holdval = "$&hold"
 
-  * input-referred density at the frozen point
+  * transfer from the pins and output density at the frozen point, on one grid
   delete all
   alter vmid dc = $holdval
   alter rhn = 1
   alter rhp = 1
+  ac dec 100 1k 100g
+  let gain = mag(v(xdut.fn) - v(xdut.fp))/mag(v(inp) - v(inn))
+  set acplot = $curplot
   noise v(xdut.fn, xdut.fp) vin dec 100 1k 100g
 
   * sinc^2 weighting and trapezoidal integration on the spectrum, which is the plot before the totals
   setplot previous
+  let uv = 0
   let f = frequency
   let x = pi*f*$tintval
-  let s = inoise_spectrum^2 * (sin(x)/x)^2
+  let s = (onoise_spectrum/{$acplot}.gain)^2 * (sin(x)/x)^2
   let n = length(f)
   let total = mean(0.5*(s[0,n-2] + s[1,n-1])*(f[1,n-1] - f[0,n-2]))*(n-1)
   let uv = sqrt(total)*1e6
   let ns = $tintval*1e9
   echo "cm $cm: tint $&ns ns, noise $&uv uV"
-  if uv > $worst
-    set worst = "$&uv"
+  if uv > 1 and uv < 10000 and ns > 0.05 and ns < 5
+    let count = $done + 1
+    set done = "$&count"
+    if uv > $worst
+      set worst = "$&uv"
+    end
   end
 end
 
+* both common modes must give an estimate
 let noise_uv = $worst
-if noise_uv > 1 and noise_uv < 10000
+if $done = 2
   print noise_uv
 else
   echo "error: noise estimate out of range"

@@ -300,9 +300,16 @@ Comparator noise at ff_hot
    integration at ff_hot (capacitance, a weaker tail) slows the decision at
    ss_cold by about the same ratio, and a wider input pair loads the top
    plates. Input devices 50% wider, resized in the extracted netlist, left a
-   span of 1.031 Vpp at ff_hot against the lower limit of 1.03 Vpp. Note that
-   the estimate's input-referred density rises above 1 GHz (6.3 nV/rtHz at
-   100 MHz, 20 nV/rtHz at 10 GHz at ff_hot), since the deck refers the noise
-   to the far side of its 1 kohm sources, whose pole with the comparator's
-   input capacitance divides the test signal. With 10 ohm sources the same
-   deck reads 191 uV at ff_hot, 144 uV at tt and 108 uV at ss_cold.
+   span of 1.031 Vpp at ff_hot against the lower limit of 1.03 Vpp.
+
+Noise estimate referred through the source pole
+   The noise deck divided the output density by the transfer from the far
+   side of its 1 kohm sources. Their pole with the comparator's input
+   capacitance divides only the test signal, so the input-referred density
+   rose from 6.3 nV/rtHz at 100 MHz to 20 nV/rtHz at 10 GHz at ff_hot, and
+   nearly half of the noise power came from above 1 GHz. A decision sees a
+   held top plate, not that pole. The deck now divides by the transfer from
+   the comparator's own pins, taken from an .ac on the same grid, and reads
+   188, 141 and 107 uV at ff_hot, tt and ss_cold (extracted comparator,
+   worse of 0.8 and 0.5 V common mode). The old referral with sources of
+   100 ohm gave 191 uV at ff_hot, within 2%.
