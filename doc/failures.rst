@@ -290,17 +290,18 @@ Driver delay against the setup budget
    to 569 uA at ff_hot, because the switch is off sooner.
 
 Comparator noise at ff_hot
-   The noise estimate of the extracted comparator read 241 uV at ff_hot and
-   0.8 V common mode against the specification's 200 uV, because the
-   integration to the latch trip is shortest there (0.59 ns, against 2.16 ns
-   at ss_cold and 0.5 V). Integrating capacitors of 4.5 um square (31 fF)
-   gave 228 uV but took 4.18 ns to decide at ss_cold, over the 4 ns limit.
-   Latch nmos three times as wide on top of them brought the decision back to
-   3.98 ns at 223 uV. Neither was kept. Every lever that lengthens the
-   integration at ff_hot (capacitance, a weaker tail) slows the decision at
-   ss_cold by about the same ratio, and a wider input pair loads the top
-   plates. Input devices 50% wider, resized in the extracted netlist, left a
-   span of 1.031 Vpp at ff_hot against the lower limit of 1.03 Vpp.
+   The noise estimate of the extracted comparator, then referred to the far
+   side of its sources (next note), read 241 uV at ff_hot and 0.8 V common
+   mode against the specification's 200 uV, because the integration to the
+   latch trip is shortest there (0.59 ns, against 2.16 ns at ss_cold and
+   0.5 V). Integrating capacitors of 4.5 um square (31 fF) gave 228 uV but
+   took 4.18 ns to decide at ss_cold, over the 4 ns limit. Latch nmos three
+   times as wide on top of them brought the decision back to 3.98 ns at
+   223 uV. Neither was kept. Every lever that lengthens the integration at
+   ff_hot (capacitance, a weaker tail) slows the decision at ss_cold by about
+   the same ratio, and a wider input pair loads the top plates. Input devices
+   50% wider, resized in the extracted netlist, left a span of 1.031 Vpp at
+   ff_hot against the lower limit of 1.03 Vpp.
 
 Noise estimate referred through the source pole
    The noise deck divided the output density by the transfer from the far
