@@ -1,11 +1,13 @@
 comparator kickback through the reference path on unbalanced bottom plates
-* The bottom plates hang on both cdac_drivers, fed by the reference buffer with its bias generator,
-* as in the macro. Groups 9 to 5 of the heavy side sit on VSS throughout and every other group on its
+* The bottom plates hang on both cdac_drivers, fed by the reference buffer and its bias generator as
+* in the macro. Groups 9 to 5 of the heavy side sit on VSS throughout and every other group on its
 * reference, the state of the last decisions of a +-15/32 V input, and both inputs are sampled near
-* the 0.57 V that the plates reach there. Group 4 of one side falls to VSS for decision 1, so the
-* comparator takes a large input against the sign of the sampled one, and returns before decision 2.
-* Kickback is the largest differential top-plate excursion from the comparator clock's rising edge to
-* the latch trip in decisions 2 and 3, for inputs of +-0.25 and +-1 LSB.
+* the 0.57 V that the plates reach there. Group 4 of one side falls to VSS for decision 1, so that
+* decision goes against the sampled sign, and returns before decision 2. Kickback is the largest
+* differential top-plate excursion from the comparator clock's rising edge to the latch trip in
+* decisions 2 and 3, for inputs of +-0.25 and +-1 LSB. Over the same windows the deck also prints the
+* largest excursions of VREF1, of the top plates' common mode and of the drops across group 9's VREF1
+* switch and pull-down, and the count of decisions that went against the sampled input.
 .include cells/ref_buffer.spice
 
 .param vcm=0.57 vdiff=0.9765625m heavyp=1 heavyn=0 dropp=0 dropn=0

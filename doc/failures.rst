@@ -314,3 +314,52 @@ Noise estimate referred through the source pole
    188, 141 and 107 uV at ff_hot, tt and ss_cold (extracted comparator,
    worse of 0.8 and 0.5 V common mode). The old referral with sources of
    100 ohm gave 191 uV at ff_hot, within 2%.
+
+Kickback through the reference path
+   With the bottom plates on the real cdac_drivers and reference buffer
+   (kickback_reference, extracted comparator and array, schematic drivers and
+   buffer), groups 9 to 5 of one side on VSS and the plates near 0.57 V, the
+   plates move apart by 3.80, 2.78 and 4.58 LSB at tt, ss_cold and ff_hot
+   between the comparator clock and the latch trip, against 0.25 LSB, and
+   every 1 LSB input of the sign against the heavy side is decided wrong. The
+   kickback deck on ideal references reads 0.014 LSB. The comparator's input
+   pair pulls both plates down by 12.7 mV at tt, first by its inversion
+   charge as the tail falls from VDD and then through about 16 fF from the
+   falling integrator nodes (3.2 fF of drawn wiring from each input to fn and
+   to fp, the input devices' overlap and the dummies). On the light side that
+   charge flows through VREF1, whose impedance is about 300 ohm up to 300 MHz
+   (189 ohm at 1 GHz), so VREF1 dips by 4.15 mV. The drops across group 9's
+   VREF1 switch (1.72 mV) and its pull-down on the heavy side (1.80 mV)
+   nearly cancel, so the plates part by about 0.9 of the VREF1 dip, nearly
+   the share of the light side's array that sits on VREF1. Three mends were tried
+   at tt, and none was kept:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - kickback_reference at tt
+        - Other rows
+      * - 20 pF of cap_cmim (115 um square) on VREF1 in ref_follower
+        - 0.69 LSB
+        - ref_recovery 3.30 mV against 0.24 mV, because the followers
+          (300 ohm) then restore the MSB's charge with a time constant near
+          6 ns
+      * - 2 pF (36.5 um square), the largest that holds ref_recovery at every
+          corner (0.039 to 0.103 mV; 2.5 pF gave 0.260 mV at ss_cold)
+        - 2.44 LSB, 1 LSB inputs still decided wrong
+        - opamp_loop unchanged (75.7 degrees at tt), since VREF1 is outside
+          the loop
+      * - A cascoded input pair (5/0.13 um sg13_lv_nmos with the gate on
+          VDD, dummies and input wiring on the cascode nodes) and a 0.3/1 um
+          tail bleeder in place of the tail reset to VDD, patched into the
+          extracted comparator netlist, with the 2 pF
+        - 0.71 LSB (1.28 LSB without the 2 pF), common-mode kick 3.2 mV,
+          no decision wrong
+        - not drawn and not run, since the row is missed anyway
+
+   The cascode alone read 4.13 LSB, because the pair's inversion charge at
+   turn-on is then the larger part. Decoupling helps against that charge,
+   while the kick's steady current during the integration (about 14 uA at
+   tt) would need a reference impedance under about 20 ohm, or 50 pF or more
+   of decoupling, which ref_recovery rules out with the present followers.
