@@ -331,8 +331,8 @@ Kickback through the reference path
    (189 ohm at 1 GHz), so VREF1 dips by 4.15 mV. The drops across group 9's
    VREF1 switch (1.72 mV) and its pull-down on the heavy side (1.80 mV)
    nearly cancel, so the plates part by about 0.9 of the VREF1 dip, nearly
-   the share of the light side's array that sits on VREF1. Three mends were tried
-   at tt, and none was kept:
+   the share of the light side's array that sits on VREF1. Three mends were
+   tried at tt, and none was kept:
 
    .. list-table::
       :header-rows: 1
@@ -356,10 +356,11 @@ Kickback through the reference path
           extracted comparator netlist, with the 2 pF
         - 0.71 LSB (1.28 LSB without the 2 pF), common-mode kick 3.2 mV,
           no decision wrong
-        - not drawn and not run, since the row is missed anyway
+        - the comparator's own rows were not run and the layout was not
+          drawn, since the row is missed anyway
 
    The cascode alone read 4.13 LSB, because the pair's inversion charge at
    turn-on is then the larger part. Decoupling helps against that charge,
    while the kick's steady current during the integration (about 14 uA at
-   tt) would need a reference impedance under about 20 ohm, or 50 pF or more
+   tt, the VREF1 dip over its impedance) would need a reference impedance under about 20 ohm, or 50 pF or more
    of decoupling, which ref_recovery rules out with the present followers.
