@@ -80,7 +80,7 @@ kickback_dummies:
 	@cd $(DUMMIES_COPY) && signoff sim signoff/sar_adc.toml kickback --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
 		--out build/signoff/kickback
 
-# kickback through the reference buffer and drivers; no row reads it, so signoff run leaves it out
+# kickback through the reference buffer and drivers at the three corners
 kickback_reference: all
 	@signoff sim $(SIGNOFF_CONFIG) kickback_reference --corner tt,ss_cold,ff_hot -j 2 --out build/signoff/kickback_reference
 
