@@ -147,8 +147,8 @@ shifter. Four frames step every group in the order of a conversion near
 mid-scale on either side and near each end of the span, so each group switches
 on a plate that falls from 0.8 V to 0.5 V, and two short frames sample ramps.
 At the corners the comparator is clocked at every decision as in a conversion,
-and the comparator_offset, comparator_noise and kickback decks run as they
-stand. A mismatch sample runs only the weight deck with the comparator in
+and the comparator_offset, comparator_noise, kickback and comparator_memory
+decks run as they stand. A mismatch sample runs only the weight deck with the comparator in
 reset, since the DNL rests on the capacitors and dividers. No parameter is
 taken from the converted codes.
 
@@ -162,7 +162,9 @@ The comparator's kick while it evaluates reaches the plates through VREF1 and
 the groups still on it. With the plates far apart in switched weight, as after
 a large input, the plates move apart by 0.6% of that weight at tt, which shifts
 the last decisions of a +-15/32 V input by about 2 LSB. The kickback deck, with
-both sides on ideal references, does not see this part.
+both sides on ideal references, does not see this part, and the
+kickback_reference deck, with the drivers and the reference buffer attached,
+reads it as 2.8 to 4.6 LSB per decision.
 
 Results
 -------
