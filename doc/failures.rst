@@ -364,3 +364,16 @@ Kickback through the reference path
    while the kick's steady current during the integration (about 14 uA at
    tt, the VREF1 dip over its impedance) would need a reference impedance under about 20 ohm, or 50 pF or more
    of decoupling, which ref_recovery rules out with the present followers.
+
+Supply-order runs that stopped
+   The supply-order deck (VDDA ramped with VDD at 0, then VDD) found no
+   operating point with both supplies at 0 at ss_cold, because the isolated
+   p-wells of the sampling switches and the nodes around them have no path
+   but junctions at zero bias. At ff_hot the 1 ms ramp stopped with the
+   time step too small at 0.37 V of VDD, at the same wells, with 1 us steps
+   through the VDD ramp. The deck now starts from every node at 0 V (uic),
+   the state after a long time unpowered, and cuts VDD's 10 us ramp into 200
+   segments whose corners are breakpoints, so the steps stay at 50 ns or
+   less there. The 1 ms run at ss_cold then completes (57 minutes of CPU):
+   PDH stays at VDDA through both ramps, no sg13_lv device sees more than
+   1.12 V and no sg13_hv device more than 3.0 V.
