@@ -369,9 +369,10 @@ Supply-order runs that stopped
    The supply-order deck (VDDA ramped with VDD at 0, then VDD) found no
    operating point with both supplies at 0 at ss_cold, because the isolated
    p-wells of the sampling switches and the nodes around them have no path
-   but junctions at zero bias. At ff_hot the 1 ms ramp stopped with the
-   time step too small at 0.37 V of VDD, at the same wells, with 1 us steps
-   through the VDD ramp. The deck now starts from every node at 0 V (uic),
+   but junctions at zero bias. The 1 ms ramp stopped with the time step too
+   small while VDD ramped, at ff_hot and, once the run started from 0 V, at
+   0.37 V of VDD at ss_cold, on a diode of those wells, with steps of up to
+   1 us through the VDD ramp. The deck now starts from every node at 0 V (uic),
    the state after a long time unpowered, and cuts VDD's 10 us ramp into 200
    segments whose corners are breakpoints, so the steps stay at 50 ns or
    less there. The 1 ms run at ss_cold then completes (57 minutes of CPU):
