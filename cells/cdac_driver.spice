@@ -4,7 +4,7 @@
 
 * groups on VREF1, widths scale with the group's 32 to 1 units so every group has one time constant
 * the gate discharge scales with the switch, down to a floor set by the level shifter's own load on the gate
-xg9 SW9 B9 VREF1 VDD VDDA VSS cdac_driver_full wref=9.6u wpd=3.2u wdis=5u cboost=4.5u
+xg9 SW9 B9 VREF1 VDD VDDA VSS cdac_driver_full wref=9.6u wpd=3.2u wdis=5u cboost=4.5u wup=0.45u
 xg8 SW8 B8 VREF1 VDD VDDA VSS cdac_driver_full wref=4.8u wpd=1.6u wdis=3.5u cboost=3.8u
 xg7 SW7 B7 VREF1 VDD VDDA VSS cdac_driver_full wref=2.4u wpd=0.8u wdis=2.5u cboost=3.2u
 xg6 SW6 B6 VREF1 VDD VDDA VSS cdac_driver_full wref=1.2u wpd=0.4u wdis=2.5u cboost=3.2u
@@ -17,7 +17,7 @@ xg2 SW2 B2 VREF3 VDD VSS cdac_driver_tap
 xg1 SW1 B1 VREF4 VDD VSS cdac_driver_tap
 .ends cdac_driver
 
-.subckt cdac_driver_full SW B VREF VDD VDDA VSS wref=0.3u wpd=0.15u wdis=2.5u cboost=3.2u
+.subckt cdac_driver_full SW B VREF VDD VDDA VSS wref=0.3u wpd=0.15u wdis=2.5u cboost=3.2u wup=0.3u
 
 * switch gate from the level shifter's fast-falling side, so SW rising opens the switch first
 xls SW lsout gate VDD VDDA VSS level_shifter
@@ -27,7 +27,7 @@ xls SW lsout gate VDD VDDA VSS level_shifter
 xmref B gate VREF VSS sg13_hv_nmos w={wref} l=0.6u as={wref*0.34u} ad={wref*0.34u} ps={2*wref+0.68u} pd={2*wref+0.68u}
 
 * extra gate pull-up, on until lsout rises after the gate has fallen
-xmup gate lsout VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u $ 0.3 um: group 9 rises with tau 0.29 ns at ss_cold, wider fights the discharge for longer
+xmup gate lsout VDDA VDDA sg13_hv_pmos w={wup} l=0.5u as={wup*0.34u} ad={wup*0.34u} ps={2*wup+0.68u} pd={2*wup+0.68u} $ 0.45 um in group 9 for tau 0.39 ns at ss, 1.08 V and 85 C; wider fights the discharge for longer
 
 * SW buffers
 xmpi swb SW VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ drives the boost buffer and the detector
@@ -38,15 +38,15 @@ xmnb swd swb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 * boosted gate discharge
 * An hv device with only VDD on its gate discharged the switch gate at 2.8 V/ns at ss_cold, so the
 * break before make would have cost 0.4 ns. xmdis's gate rests at VDD and is kicked by cboost when
-* SW rises (1.8 V at ss_cold), and the lv device xmen below it carries the current; xmdis keeps
-* node m at most one hv threshold below its gate, so xmen never sees more than VDD.
-xcboost kick swd cap_cmim w={cboost} l={cboost} $ about four times xmdis's gate, for a kick of 0.7 V at ss_cold
+* SW rises (1.8 V at ss_cold), and the lv device xmen below it carries the current. xmen is on
+* whenever the kick node is above VDD, and otherwise m stays an hv threshold below VDD.
+xcboost kick swd cap_cmim w={cboost} l={cboost} $ sized against xmdis's gate for a kick of 0.7 V at ss_cold
 xmkick kick SW VDD kick sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u $ recharges the kick node to VDD while SW is low, long so it barely leaks while kicked; its well follows the kick node
-xmdis gate kick m VSS sg13_hv_nmos w={wdis} l=0.6u as={wdis*0.34u} ad={wdis*0.34u} ps={2*wdis+0.68u} pd={2*wdis+0.68u} $ half the switch width for 0.55 ns at ss_cold, L 0.6 um because the drain sees all of VDDA
+xmdis gate kick m VSS sg13_hv_nmos w={wdis} l=0.6u as={wdis*0.34u} ad={wdis*0.34u} ps={2*wdis+0.68u} pd={2*wdis+0.68u} $ half the switch width for 0.58 ns at ss_cold, L 0.6 um because the drain sees all of VDDA
 xmen m SW VSS VSS sg13_lv_nmos w={wdis} l=0.13u as={wdis*0.34u} ad={wdis*0.34u} ps={2*wdis+0.68u} pd={2*wdis+0.68u}
 
 * break before make: node ready rises only once the switch gate is below the hv threshold
-xmdet ready gate VSS VSS sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.7u pd=4.7u $ against xmpr it trips near 0.8 V, so the pull-down turns on with the switch gate at 0.06 to 0.23 V
+xmdet ready gate VSS VSS sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.7u pd=4.7u $ 2 um against the 0.5 um xmpr, so the pull-down turns on with the switch gate at 0.07 to 0.29 V
 xmpr ready swb VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 xmnr ready swb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 

@@ -288,3 +288,40 @@ Driver delay against the setup budget
    0.579 ns. The current through the group 9 switch while the pull-down
    turns on fell from 243 to 66 uA at ss_cold, 582 to 329 uA at tt and 710
    to 569 uA at ff_hot, because the switch is off sooner.
+
+Driver pull-down on before the reference switch was off
+   The detector xmdet of the cdac_driver released the pull-down while the
+   sg13_hv switch gate still stood at 1.64 V at ss_cold, 2.29 V at tt and
+   2.81 V at ff_hot (cdac_settling, group 9), far above the switch threshold
+   of 0.55 to 0.71 V, so the switch and the pull-down conducted together. Two
+   causes added up. The lv pull-up of node ready overpowered the 0.3 um
+   detector until the gate had fallen by only a volt or two, and the gate fell
+   at 2.8 V/ns at ss_cold, because every device that discharged it had no more
+   than VDD on its gate, so waiting for the threshold would have cost 0.4 ns.
+   The discharge device now has its gate kicked from VDD to about 1.8 V by a
+   cap_cmim when SW rises, with an lv device below it that carries the current,
+   and the detector is 2 um against a 0.5 um pull-up. The switch gate is at
+   0.07, 0.12 and 0.27 V when the pull-down's gate crosses its threshold
+   (group 9 at ss_cold, tt and ff_hot), and the delay to the bottom plate is
+   0.58 ns at ss_cold against 0.67 ns before.
+
+Switch gate rise set the time constant at hot low supply
+   The slowest time constant at ss with 1.08 V, 3.0 V and 85 C (0.68 ns) was
+   the rising edge of group 9. At ss_cold the switch gate rose at 0.75 V/ns
+   through the level shifter's 0.3 um load device, VREF1 moved by only 12 mV,
+   and the bottom plate followed the gate a threshold below it, so a wider
+   switch only added gate capacitance. An sg13_hv PMOS driven by the
+   shifter's other output (0.45 um in group 9) now helps the rise, and the
+   unboosted discharge device was removed from the gate. The slowest time
+   constant is 0.39 ns at that crossing, 0.28 ns at ff with 1.08 V and 85 C,
+   and 0.31 ns at ss_cold.
+
+Settling bench read the switch's charge instead of the pull-down
+   Once the switch gate fell fast, the switch threw part of its channel charge
+   onto the bottom plate, which dipped by up to 0.12 V before the pull-down
+   acted. The delay to 0.54 V then read the dip (0.12 ns at ff_hot), and the
+   rising time constant at ff_hot read the recovery from the dip (a negative
+   figure). The rising edges are now measured from 25 ns on, and the delay is
+   taken at the half level and moved back along the pull-down's exponential to
+   its 10 % point. On the previous driver the two definitions agree within
+   0.02 ns (0.67 against 0.65 ns at ss_cold).
