@@ -50,9 +50,10 @@ xcd1 d1 0 cparasitic c=5f
 xcd0 d0 0 cparasitic c=5f
 xcready ready 0 cparasitic c=5f
 
-* KLU solves the whole macro's matrix about 8% faster than the default solver. The default reltol
-* serves an average supply current and nearly halves the time of the gate-level logic.
-.option klu reltol=1e-3
+* KLU solves the whole macro's matrix about 8% faster than the default solver. The run keeps the
+* sign-off reltol of 1e-4: under 1e-3 the fast switch-gate discharge of the cdac_driver stopped it at a
+* comparator decision, and a wiring change of 0.5 fF moved its codes by up to 7 LSB.
+.option klu
 
 .control
 save i(vdd) i(vdda) v(vdd) v(vdda) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
