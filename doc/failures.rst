@@ -415,3 +415,13 @@ Settling bench read the switch's charge instead of the pull-down
    taken at the half level and moved back along the pull-down's exponential to
    its 10 % point. On the previous driver the two definitions agree within
    0.02 ns (0.67 against 0.65 ns at ss_cold).
+
+Power bench under a loose reltol
+   With the boosted switch-gate discharge of the cdac_driver, the power
+   bench stopped with "timestep too small" at a comparator decision at tt
+   (385 ns, and 619 ns after a change of the gate pull-up), under the
+   deck's own reltol of 1e-3. With a wiring estimate 0.5 fF larger it ran
+   through but read 424, 856 and 856 against the expected 419, 849 and 849.
+   The deck now keeps the sign-off reltol of 1e-4, under which the frames
+   convert exactly and the power reads 0.533 mW, at about twice the CPU
+   time (1042 s against 540 s at tt).
