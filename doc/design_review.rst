@@ -28,8 +28,10 @@ covers the finding, and says where that does not exist yet.
        a level shifter in cdac_driver, scaled with the group, and the
        pull-down waits for that gate to fall (break before make).
      - cdac_settling bench at every corner in CI (group time constant through
-       the pull-down and the VREF1 switch, residual at 6.5 ns), and dc_codes
-       at ss_cold.
+       the pull-down and the VREF1 switch, also at 1.08 V, 3.0 V and 85 C,
+       residual at 6.5 ns, and the break_before_make row: the switch gate is
+       below its threshold when the pull-down's gate crosses its own, groups
+       9 and 4), and dc_codes at ss_cold.
    * - 2
      - The follower gate sits near 1.65 V at ss_cold. With VDDA up before VDD
        the op-amp can drive it to VDDA, past the drain breakdown of any
@@ -190,6 +192,11 @@ covers the finding, and says where that does not exist yet.
      - kickback at every corner and kickback_mismatch (10 samples at tt) in
        CI. make kickback_dummies runs a patched copy with the dummies' gates
        on VSS, recorded in the review runs (0.049 against 0.014 LSB at tt).
+       The kickback_reference row takes the same excursion with the bottom
+       plates on the cdac_drivers and the reference buffer, where the
+       comparator's common-mode kick returns through VREF1 onto the side
+       still on it. It reads 2.8 to 4.6 LSB and stands unmet in the pending
+       list with three attempts (doc/failures.rst).
    * - 17
      - The switch stress row read device voltages at one instant, 0.4 ns
        before SAMPLE fell, and left out most drain-source voltages. Over the
@@ -238,7 +245,9 @@ covers the finding, and says where that does not exist yet.
      - low
      - Every missed stretch figure is listed under a key of the project's
        own, with its figure.
-     - The pending list that CI prints (comparator_noise_stretch).
+     - The pending list that CI prints. The noise deck now refers the noise
+       to the comparator's own pins, and the stretch row is met at every
+       corner (188 uV at ff_hot), so its line was removed.
    * - 22
      - The power bench printed power without showing that the gate-level
        logic converts, so a stalled logic would draw less and pass.
