@@ -14,8 +14,9 @@ xmpfo1 IFOLLOW pbias VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u
 xmpfo2 IFOLLOW pbias VDDA VDDA sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sources 2.5 uA
 
 * start-up
-* kick stays high until the core sinks more than the long pull-up gives (about 0.7 uA)
-xmweak kick PDH VDDA VDDA sg13_hv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long for a small static current
+* xmweak's gate and the hold switches take pdhs, a slow copy of PDH: with the long gate on PDH itself
+* the edge drove kick 0.6 V below VSS and put 4.2 V across xmstart at ff_hot.
+xmweak kick pdhs VDDA VDDA sg13_hv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ long for a small static current, narrow for a small gate
 xmsense kick nbias VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one unit overpowers xmweak
 xmstart pbias kick VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ small, only opens the pmos mirror
 
@@ -27,11 +28,16 @@ xmokp BIASOK sense VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u 
 xmokn BIASOK sense VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ small inverter
 
 * power-down
-xmpdi pdhb PDH VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ minimum for vdda
-xmpdn pdhb PDH VSS VSS sg13_hv_nmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum for vdda
-xmpdnb nbias PDH VSS VSS sg13_hv_nmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum for vdda
+* The switches release from pdhs, so their channel charge drains while they still conduct instead of
+* driving nbias, pbias and kick past a rail.
+xrpd PDH pdhs VSS rhigh w=0.5u l=74u $ 200 kohm
+xcpd pdhs VSS cap_cmim w=4u l=4u $ 25 fF, about 5 ns with xrpd
+xmpdi pdhb pdhs VDDA VDDA sg13_hv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long, slow rise of pdhb
+xmpdn pdhb pdhs VSS VSS sg13_hv_nmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum for vdda
+xcpdb pdhb VSS cap_cmim w=2.5u l=2.5u $ 10 fF, pdhb rises in a few ns
+xmpdnb nbias pdhs VSS VSS sg13_hv_nmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum for vdda
 xmpdpb pbias pdhb VDDA VDDA sg13_hv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum for vdda
-xmpdk kick PDH VSS VSS sg13_hv_nmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum for vdda
+xmpdk kick pdhs VSS VSS sg13_hv_nmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum for vdda
 
 * wiring
 xcwn nbias VSS cparasitic c=5f
@@ -40,6 +46,6 @@ xcwk kick VSS cparasitic c=3f
 .ends bias_gen
 
 * IOPAMP is a sunk current, IFOLLOW a sourced one
-* held in power-down (PDH high): pdhb by xmpdn, nbias by xmpdnb, pbias by xmpdpb, kick by xmpdk,
-* source through xrs, sense by xmpull, BIASOK by xmokn, IOPAMP by the op-amp's pull-up,
+* held in power-down (PDH high): pdhs through xrpd, pdhb by xmpdn, nbias by xmpdnb, pbias by xmpdpb,
+* kick by xmpdk, source through xrs, sense by xmpull, BIASOK by xmokn, IOPAMP by the op-amp's pull-up,
 * IFOLLOW by the follower's pull-down
