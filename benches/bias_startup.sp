@@ -63,6 +63,15 @@ if (iop_first > 1u & ifo_first > 2u & iop_final > 1u & ifo_final > 2u)
     let biasok_us = (ok2 - pdh_fall2)*1e6
   end
   print biasok_us
+
+  * current error at each rise of the flag, on the same measure as start_us
+  meas tran err_ok1 find err_first at=$&ok1
+  meas tran err_ok2 find err_pulse at=$&ok2
+  let biasok_error = err_ok1
+  if (err_ok2 > biasok_error)
+    let biasok_error = err_ok2
+  end
+  print biasok_error
 else
   * no start within the run: the whole run after PDH falls is printed, a lower bound of the start time
   echo bias current did not start
