@@ -288,3 +288,37 @@ Driver delay against the setup budget
    0.579 ns. The current through the group 9 switch while the pull-down
    turns on fell from 243 to 66 uA at ss_cold, 582 to 329 uA at tt and 710
    to 569 uA at ff_hot, because the switch is off sooner.
+
+Bias start-up device past VDDA at power-down release
+   In the whole-macro wake-up at ff_hot (make stress) xmstart of bias_gen saw
+   4.22 V from gate to drain 1.9 ns after PD fell. The long pull-up of the
+   start-up node kick (0.3 x 40 um) had its gate on PDH, and its channel
+   coupled the 3.6 V edge into kick, which only a switch releasing on the same
+   edge held. Kick fell 0.61 V below VSS, where its drain junction clamped it,
+   against pbias at VDDA. The fast release of the other hold switches also
+   took nbias 30 mV below VSS and pbias 12 mV above VDDA. The pull-up is now
+   0.15 x 20 um, and it and every hold switch take their gate from pdhs, PDH
+   through 200 kohm of rhigh and 25 fF, so each switch lets go while it still
+   conducts. A first version that kept the long gate on VSS behind a short
+   switch left the node between them driven by off devices alone while VDDA
+   ramped, and the simulation took that node to -12 V. After the change
+   xmstart sees 3.613 V at most in make stress, and the start-up takes 0.153,
+   0.170 and 0.138 us at tt, ss_cold and ff_hot (bias_startup, 0.14, 0.15
+   and 0.13 us before).
+
+Level shifter loads past VDDA at every edge
+   The cross-coupled sg13_hv PMOS loads of the level shifters saw up to
+   3.96 V from gate to channel at ff_hot (make stress). A pull-down whose gate
+   fell at once left its low output floating until the other side had
+   switched, and its own channel charge drove that output 0.36 V below VSS
+   against a PMOS gate whose source is at VDDA. The pull-down of OUTB now
+   takes its gate from a second inverter, both pull-down gates fall through a
+   0.15/0.5 um NMOS, and a small sg13_hv NMOS from VDD lifts each output as
+   soon as its pull-down is told to let go. A 2.4 fF cap_cmim from IN to OUT
+   cancels most of the kick of the OUT pull-down's gate, which had lifted PDH
+   22 mV above VDDA. The shifters' own nodes now stay within 3.611 V. The
+   second inverter adds 0.05 ns to the cdac_driver's switch-off at ss_cold
+   (0.707 ns, cdac_settling), and the group 9 time constant there is
+   0.492 ns (0.490 ns before). A half-width dummy on OUTB against the
+   overlap kick of the OUTB pull-down's gate, and a 1 um lift on OUTB, both
+   slowed the switch gate's rise, to time constants of 0.517 and 0.495 ns.
