@@ -51,7 +51,7 @@ xcready ready 0 cparasitic c=5f
 
 .control
 save v(pd) v(ready) v(xadc.sample) v(xadc.vref1) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 0.5n 2.75u
+tran 0.5n 3u
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt v(pd) v(ready) v(xadc.sample) v(xadc.vref1) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

@@ -21,11 +21,18 @@ xmsense kick nbias VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=
 xmstart pbias kick VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ small, only opens the pmos mirror
 
 * bias-good flag
-* sense falls once xmok sinks more than xmpull, at about 40% of the final current
+* sense falls once xmok sinks more than xmpull, at about 40% of the final current. That is still
+* inside the start-up overshoot, so settle then drains through a small copy of the core current and
+* BIASOK rises only once the currents are within 5%.
 xmok sense nbias VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half unit
 xmpull sense VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u $ about 0.5 uA pull-up
-xmokp BIASOK sense VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ small inverter
-xmokn BIASOK sense VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ small inverter
+xmdetp found sense VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ small inverter
+xmdetn found sense VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ small inverter
+xmhold settle found VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ recharges settle at once when the current goes
+xmdelay settle nbias VSS VSS sg13_hv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1/27 of a unit, about 90 nA when settled
+xcsettle settle VSS cap_cmim w=6.5u l=6.5u $ 64 fF, a few hundred ns at the settled current
+xmokp BIASOK settle VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ small inverter
+xmokn BIASOK settle VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ small inverter
 
 * power-down
 * The switches release from pdhs, so their channel charge drains while they still conduct instead of
@@ -43,9 +50,10 @@ xmpdk kick pdhs VSS VSS sg13_hv_nmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.28u pd=1
 xcwn nbias VSS cparasitic c=5f
 xcwp pbias VSS cparasitic c=5f
 xcwk kick VSS cparasitic c=3f
+xcwf found VSS cparasitic c=1f
 .ends bias_gen
 
 * IOPAMP is a sunk current, IFOLLOW a sourced one
 * held in power-down (PDH high): pdhs through xrpd, pdhb by xmpdn, nbias by xmpdnb, pbias by xmpdpb,
-* kick by xmpdk, source through xrs, sense by xmpull, BIASOK by xmokn, IOPAMP by the op-amp's pull-up,
+* kick by xmpdk, source through xrs, sense by xmpull, found by xmdetn, settle by xmhold, BIASOK by xmokn, IOPAMP by the op-amp's pull-up,
 * IFOLLOW by the follower's pull-down
