@@ -459,3 +459,29 @@ Level shifter loads past VDDA at every edge
    0.492 ns (0.490 ns before). A half-width dummy on OUTB against the
    overlap kick of the OUTB pull-down's gate, and a 1 um lift on OUTB, both
    slowed the switch gate's rise, to time constants of 0.517 and 0.495 ns.
+
+Switch gate below VSS when the switch turns on
+   With the merged driver and level shifter, make stress at ff_hot (commit
+   467f8ec) read 3.737 V from gate to channel on the group 9 shifter's load
+   xmp2, whose gate is the VREF1 switch gate. When SW falls, xmen lets go of
+   node m while xmdis is still on with its kicked gate, so the falling edges
+   of SW and of the kick node pull m to -0.22 V, and xmdis passes that to the
+   switch gate (-0.139 V in a copy of cdac_settling at ff_hot). A hold device
+   from m to VSS gated by swb held m, but it also emptied the switch gate
+   through xmdis while SW was low, so the switch never closed. xmen driven
+   from swd instead of SW, so that it lets go together with the kick, left
+   -0.091 V on the gate and slowed the switch-off from 0.31 to 0.34 ns at
+   ff_hot. Neither was kept, and the case stays in signoff/pending.
+
+BIASOK inside the start-up overshoot
+   BIASOK rose 0.040 to 0.058 us after PDH fell, while the bias currents
+   were still in their start-up overshoot (off their final values by 10.7 to
+   18.6 in sum, bias_startup). Start-up sizings that settle faster (xmstart
+   3 um long, xmweak 8 um long, a faster pdhs, xmn2 1 um long) settled no
+   sooner than 0.12 to 0.18 us, and xmweak 8 um long did not start at
+   ss_cold. The flag now waits: once the current detector trips, node settle
+   (64 fF) drains through a 1/27 copy of the core current, and BIASOK is
+   settle inverted. BIASOK then rises 0.20 to 0.30 us after PDH with the
+   currents within 0.07 to 0.49% of their final values. READY comes one
+   frame later, 1.56 us after PD at every corner against 1.36 us before, so
+   the wakeup deck now runs to 3 us to read the settled code.

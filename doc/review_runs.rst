@@ -206,11 +206,15 @@ Terminal voltages at ff_hot
 ``make stress`` runs a whole-macro wake-up at ff_hot (VDDA up in 0.1 us
 during power-down, PD falling at 0.3 us, conversions to 2.75 us) and reads the
 largest voltage between gate and channel, drain and source, and each junction
-of all 638 devices of the analog blocks and clock gates. The limits are those
+of all 788 devices of the analog blocks and clock gates. The limits are those
 of the SG13G2 Process Specification, Rev. 1.2, sections 2.1 and 2.2 (sg13_lv:
 VGS at most 1.65 V, drain breakdown at least 2.0 V) and sections 2.4 and 2.5
 (sg13_hv: VGS at most 3.3 V at the drawn lengths), with VDDA of 3.6 V on
-sg13_hv devices accepted as in finding 7.
+sg13_hv devices accepted as in finding 7. The run below was made at commit
+467f8ec, with the slow-release bias_gen, the level shifter that releases each
+output only after the other side has switched and the boosted cdac_driver,
+before BIASOK was delayed. The first run, before those changes, read 4.22 V on
+the bias start-up device and 3.96 V on the level shifter loads.
 
 .. list-table::
    :header-rows: 1
@@ -220,26 +224,29 @@ sg13_hv devices accepted as in finding 7.
      - Drain to source
      - Gate to bulk
    * - sg13_lv_nmos
-     - 1.63 V (xsamplep.xmpre)
-     - 1.69 V
-     - 2.26 V
+     - 1.57 V (xsamplep.xmpre, 493 ns)
+     - 1.49 V
+     - 2.25 V
    * - sg13_lv_pmos
      - 1.45 V
      - 1.50 V
      - 1.45 V
    * - sg13_hv_nmos
-     - 4.22 V (xbias.xmstart, 301.9 ns)
-     - 3.72 V
-     - 3.72 V
+     - 3.66 V (xdriverp.xg9.xmdet, 460 ns)
+     - 3.66 V
+     - 3.66 V
    * - sg13_hv_pmos
-     - 3.96 V (level shifter pull-ups)
-     - 4.21 V
-     - 3.96 V
+     - 3.74 V (xdriverp.xg9.xls.xmp2, 2659.7 ns)
+     - 3.74 V
+     - 3.74 V
 
-Every sg13_lv device stays within 1.65 V gate to channel. The 2.26 V gate to
+Every sg13_lv device stays within 1.65 V gate to channel. The 2.25 V gate to
 bulk belongs to the boosted gates of the sampling switch, whose channel is
-formed while the gate is high. 98 sg13_hv devices exceed 3.6 V for under a
-nanosecond at PD and switch edges, which is listed in signoff/pending.
+formed while the gate is high. No node is clamped by a junction any more. The
+VREF1 switch gates still pass VDDA by up to 0.14 V for under a nanosecond:
+they go below VSS when SW falls (doc/failures.rst) and are lifted above VDDA
+through the switch when the first sample after wake-up steps the bottom
+plates. The case is listed in signoff/pending.
 
 Kickback without the dummies
 ----------------------------
