@@ -189,8 +189,9 @@ VREF1, the follower gates and both top plates to VSS. Every internal node is
 then held by a conducting device. A PD pulse inside a frame aborts the
 conversion, D keeps its last code and READY falls at once.
 
-After PD falls, the bias generator starts and raises BIASOK, and the reference
-loop settles. The wake-up counter counts frames only while BIASOK is high and
+After PD falls, the bias generator starts and raises BIASOK once its output
+currents are within 0.5 % of their final values (0.20 to 0.30 us after PD),
+and the reference loop settles. The wake-up counter counts frames only while BIASOK is high and
 raises READY with the code of the sixth counted frame. READY falls at once when
 BIASOK falls (for example when VDDA is lost). RESET clears D, READY and the
 wake-up count at once, and its release is synchronised by two flip-flops on the
@@ -199,21 +200,20 @@ gated CLKB.
 .. figure:: wakeup.png
 
    PD, READY, VREF1 and the code D in a wake-up at tt with a +15/32 V input
-   (transistors, signoff sim wakeup at commit 38b8d05, where the cosimulated
-   logic was delayed by 0.54 ns instead of 0.80 ns; READY rose at 1.359 us
-   there and at 1.360 us in the CI run at 0ca325f).
+   (transistors, CI run at commit b9b930b; READY rises 1.560 us after PD).
 
 Results
 -------
 
 Every figure below comes from the whole sign-off run of the CI script on a
-clean clone at commit 0ca325f on 2026-12-23. Transistor figures simulate the
+clean clone at commit b9b930b on 2026-12-24. Transistor figures simulate the
 comparator and the capacitor array from their extracted layouts (capacitance
 only) and the other blocks as schematics with junction areas and estimated
 wire loads. Model figures come from the real-number model with parameters
 from block simulations at the same corner and sample. That run ended in
-SIGNOFF PASS for the macro, the comparator and the capacitor array, with every
-binding row met.
+SIGNOFF PASS for the comparator and the capacitor array. The macro ended in
+SIGNOFF OPEN, because the kickback through the reference path misses its
+limit, while every other binding row was met.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -227,7 +227,7 @@ binding row met.
      - Source
    * - 16 DC codes, worst distance from the best-fit line
      - 2 LSB
-     - 0.66
+     - 0.73
      - 0.00
      - 0.66
      - transistors
@@ -243,23 +243,30 @@ binding row met.
      -
      -
      - transistors
+   * - Kickback through the reference buffer and drivers, groups 9 to 5 of
+       one side on VSS
+     - 0.25 LSB
+     - 3.77 (missed)
+     - 2.76 (missed)
+     - 4.52 (missed)
+     - transistors
    * - Worst DNL over 20 mismatch samples
      - 0.7 LSB
-     - 0.32
+     - 0.48
      -
      -
      - model
    * - SNDR at -0.5 dBFS near Nyquist
      - 54 dB
-     - 59.5
      - 59.9
-     - 58.7
+     - 60.1
+     - 59.4
      - model
    * - SFDR at -0.5 dBFS near Nyquist (stretch)
      - 65 dB
-     - 78.1
-     - 78.9
-     - 77.1
+     - 77.3
+     - 79.8
+     - 77.6
      - model
    * - Model against transistors, 16 DC codes
      - 1 LSB
@@ -269,9 +276,9 @@ binding row met.
      - model and transistors
    * - Wake-up, PD falling to READY
      - 2 us
-     - 1.360
-     - 1.360
-     - 1.359
+     - 1.560
+     - 1.560
+     - 1.560
      - transistors
    * - First READY code against the settled code
      - 1 LSB
@@ -283,7 +290,7 @@ binding row met.
      - 5 uA
      -
      -
-     - 2.48
+     - 2.90
      - transistors, gate-level logic
    * - Floating power-down nodes
      - 0
@@ -293,7 +300,7 @@ binding row met.
      - transistors, gate-level logic
    * - Power at 5 MS/s, both rails
      - 1.0 mW
-     - 0.528
+     - 0.532
      -
      -
      - transistors, gate-level logic
@@ -305,15 +312,15 @@ binding row met.
      - transistors
    * - Bias start-up to 5 % of the final current
      - 1.0 us
-     - 0.14
      - 0.15
-     - 0.13
+     - 0.17
+     - 0.14
      - transistors
-   * - Comparator input noise from .noise (stretch)
+   * - Comparator input noise at its pins, from .noise (stretch)
      - 200 uV
-     - 174
-     - 125
-     - 241 (missed)
+     - 141
+     - 107
+     - 188
      - transistors
    * - Logic testbench failures
      - 0
@@ -350,7 +357,7 @@ The SNDR is estimated with comparator noise from .noise, because ngspice has
 no periodic noise analysis and its devices are silent in transient. The
 logic's figures come from its own Liberty corners (1.08 V at 125 C and 1.32 V
 at -40 C) with a 5 % derate. The constraint from CLKB to the switch controls
-(0.80 ns) leaves the cdac_driver's 0.65 ns at ss_cold inside the 1.5 ns
+(0.80 ns) leaves the cdac_driver's 0.59 ns at ss_cold inside the 1.5 ns
 allowed from the register to the switched bottom plate, and the routed path
 takes 0.65 ns at the slow corner.
 
@@ -364,17 +371,18 @@ takes 0.65 ns at the slow corner.
      - ff_hot
      - Source
    * - Gain error against the 1.0 Vpp span
-     - -4.03 %
+     - -4.05 %
      - -4.69 %
      - -3.42 %
      - transistors
    * - Systematic offset
-     - -0.13 LSB
+     - -0.06 LSB
      - 0 LSB
      - -0.06 LSB
      - transistors
-   * - Comparator offset, sigma of 20 mismatch samples
-     - 3.69 mV
+   * - Comparator offset, sigma of 20 mismatch samples, worse of 0.8 and
+       0.5 V common mode
+     - 3.77 mV
      -
      -
      - transistors
@@ -389,40 +397,47 @@ takes 0.65 ns at the slow corner.
      - -0.28 %
      - transistors
 
-The negative gain error leaves room for a 3-sigma comparator offset (11 mV)
-at each end of the span, so neither end code is lost to offset.
+The narrowest span (1.038 Vpp) leaves 19 mV at each end, room for a 3-sigma
+comparator offset (11.3 mV), so neither end code is lost to offset.
+
+The kickback through the reference path is the comparator's common-mode kick
+(12 to 14 mV on both plates while it integrates) returning through VREF1,
+whose output impedance is about 300 ohm, onto the side whose groups are still
+on VREF1. It follows the weight switched, so it acts mostly as a gain error
+on the converter, and the DC codes and the model agree within the limits
+above.
 
 .. figure:: dc_codes.png
 
    Codes and distance from the best-fit line of the 16 DC conversions at the
-   three corners (transistors, CI run at commit 0ca325f).
+   three corners (transistors, CI run at commit b9b930b).
 
 .. figure:: model_dnl.png
 
-   DNL of the 20 mismatch samples at tt (model, CI run at commit 0ca325f).
+   DNL of the 20 mismatch samples at tt (model, CI run at commit b9b930b).
 
 .. figure:: model_spectrum.png
 
    Spectrum of a -0.5 dBFS sine near Nyquist at tt, 4096 samples, comparator
-   noise estimated from .noise (model, CI run at commit 0ca325f).
+   noise estimated from .noise (model, CI run at commit b9b930b).
 
 .. figure:: model_agreement.png
 
    Model codes against transistor codes on the 16 DC inputs at tt (CI run at
-   commit 0ca325f).
+   commit b9b930b).
 
 Mismatch and crossings
 ~~~~~~~~~~~~~~~~~~~~~~
 
 Kickback under 10 mismatch samples stays at or below 0.080 LSB, and the DNL
-of 20 samples of the capacitors and the divider at or below 0.32 LSB. The
+of 20 samples of the capacitors and the divider at or below 0.48 LSB. The
 16 DC conversions under three transistor-level mismatch samples gave INL of
 0.49 to 0.89 LSB and offsets of -2.6 to +3.2 LSB, run on the design before the
 top-plate trim (make dc_codes_mismatch). Each block's shortest bench also ran
 at the five crossings of the specification's ranges (make crossings, recorded
-in doc/review_runs.rst). The slowest bottom-plate time constant there reaches
-0.68 ns against the 0.5 ns budget at ss with 1.08 V and 85 C, while the
-top-plate residual stays at 0.041 LSB. This case is still open.
+in doc/review_runs.rst). The slowest bottom-plate time constant at 1.08 V,
+3.0 V and 85 C is now a row of its own in CI (0.33, 0.39 and 0.28 ns at tt,
+ss and ff against 0.5 ns).
 
 Layout
 ~~~~~~

@@ -30,43 +30,47 @@ schematics with kit devices, junction areas and estimated wire loads. The
 Source column says which blocks a figure rests on; signoff's own table calls
 every row of the macro's configuration "on the schematic" because the
 configuration is of kind models. The figures are those of the whole `signoff
-run` of .ci/run on a clean clone with an empty HOME on 2026-12-23, at commit
-0ca325f (its spec/values.csv), at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold
+run` of .ci/run on a clean clone with an empty HOME on 2026-12-24, at commit
+b9b930b (its spec/values.csv), at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold
 (1.08 V, 3.0 V, -20 C, worst-case passives) and ff_hot (1.32 V, 3.6 V, 85 C,
 best-case passives).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| DC codes, worst distance from the best-fit line | dc_codes | 2 LSB | 0.66 | 0.00 | 0.66 | extracted core, schematic rest |
-| Gain error against the 1.0 Vpp span (reported) | dc_codes | none | -4.03 % | -4.69 % | -3.42 % | extracted core, schematic rest |
-| Systematic offset (reported) | dc_codes | none | -0.13 LSB | 0 LSB | -0.06 LSB | extracted core, schematic rest |
+| DC codes, worst distance from the best-fit line | dc_codes | 2 LSB | 0.73 | 0.00 | 0.66 | extracted core, schematic rest |
+| Gain error against the 1.0 Vpp span (reported) | dc_codes | none | -4.05 % | -4.69 % | -3.42 % | extracted core, schematic rest |
+| Systematic offset (reported) | dc_codes | none | -0.06 LSB | 0 LSB | -0.06 LSB | extracted core, schematic rest |
 | Model against transistors on the 16 DC codes | dc_codes | 1 LSB | 1 | 0 | 1 | model and transistors |
-| Comparator offset, sigma of 20 mismatch samples (reported) | comparator_offset | none | 3.69 mV | | | extracted comparator |
+| Comparator offset, sigma of 20 mismatch samples, worse of 0.8 and 0.5 V common mode (reported) | comparator_offset | none | 3.77 mV | | | extracted comparator |
 | Kickback, comparator clock to latch trip | kickback | 0.25 LSB | 0.014 | 0.015 | 0.015 | extracted comparator and array, schematic switch |
+| Kickback through the reference buffer and drivers, groups 9 to 5 of one side on VSS (unmet, pending) | kickback_reference | 0.25 LSB | 3.77 | 2.76 | 4.52 | extracted comparator and array, schematic drivers, buffer and switch |
 | Kickback, worst of 10 mismatch samples | kickback | 0.25 LSB | 0.080 | | | extracted comparator and array, schematic switch |
-| Worst DNL over 20 mismatch samples | model | 0.7 LSB | 0.32 | | | model |
-| SNDR at -0.5 dBFS near Nyquist | model | 54 dB | 59.49 | 59.89 | 58.68 | model |
-| SFDR at -0.5 dBFS near Nyquist (stretch) | model | 65 dB | 78.09 | 78.90 | 77.06 | model |
-| Wake-up, PD falling to READY | wakeup | 2 us | 1.360 | 1.360 | 1.359 | extracted core, schematic rest |
+| Worst DNL over 20 mismatch samples | model | 0.7 LSB | 0.48 | | | model |
+| SNDR at -0.5 dBFS near Nyquist | model | 54 dB | 59.86 | 60.11 | 59.35 | model |
+| SFDR at -0.5 dBFS near Nyquist (stretch) | model | 65 dB | 77.26 | 79.84 | 77.55 | model |
+| Wake-up, PD falling to READY | wakeup | 2 us | 1.560 | 1.560 | 1.560 | extracted core, schematic rest |
 | First READY code against the code 1 us later | wakeup | 1 LSB | 0 | 0 | 0 | extracted core, schematic rest |
-| Power-down current, both rails | pd_current | 5 uA | | | 2.48 | gate-level logic |
+| Power-down current, both rails | pd_current | 5 uA | | | 2.90 | gate-level logic |
 | Power-down nodes that follow their start and reach a gate or port | pd_current | 0 | 0 | 0 | 0 | gate-level logic |
-| Power at 5 MS/s, both rails | power | 1.0 mW | 0.528 | | | gate-level logic |
-| Codes of the power bench's frames against the ideal transfer | power | 4 LSB | 1 | | | gate-level logic |
+| Power at 5 MS/s, both rails | power | 1.0 mW | 0.532 | | | gate-level logic |
+| Codes of the power bench's frames against the ideal transfer | power | 4 LSB | 0 | | | gate-level logic |
 | Reference loop phase margin | opamp_loop | 55 deg | 75.7 | 76.5 | 74.6 | schematic |
-| Bias start-up to 5 % of the final current | bias_startup | 1.0 us | 0.14 | 0.15 | 0.13 | schematic |
-| Comparator input noise, estimated from .noise (stretch) | comparator_noise | 200 uV | 174 | 125 | 241 | extracted comparator |
+| Bias start-up to 5 % of the final current | bias_startup | 1.0 us | 0.15 | 0.17 | 0.14 | schematic |
+| Bias current error when BIASOK rises (own row) | bias_startup | 0.05 | 0.0017 | 0.0007 | 0.0049 | schematic |
+| Comparator input noise at its pins, estimated from .noise (stretch) | comparator_noise | 200 uV | 141 | 107 | 188 | extracted comparator |
 | Comparator threshold shift after a large decision | comparator_memory | 0.1 LSB | 0.014 | 0.014 | 0.010 | extracted comparator |
 | Array span with the trim, extracted comparator as load | cdac_span | 1.03 to 1.06 Vpp | 1.043 | 1.048 | 1.038 | extracted array and comparator |
-| Slowest bottom-plate time constant | cdac_settling | 0.5 ns | 0.44 | 0.49 | 0.42 | extracted array |
-| Top-plate residual 6.5 ns after the MSB switch | cdac_settling | 0.25 LSB | 0.008 | 0.001 | 0.017 | extracted array |
+| Slowest bottom-plate time constant | cdac_settling | 0.5 ns | 0.24 | 0.31 | 0.23 | extracted array, schematic driver |
+| Slowest bottom-plate time constant at 1.08 V, 3.0 V and 85 C (own row) | cdac_settling | 0.5 ns | 0.33 | 0.39 | 0.28 | extracted array, schematic driver |
+| Switch threshold less its gate voltage when the pull-down turns on (own row) | cdac_settling | at least 0 mV | 523 | 650 | 291 | extracted array, schematic driver |
+| Top-plate residual 6.5 ns after the MSB switch | cdac_settling | 0.25 LSB | 0.011 | 0.006 | 0.017 | extracted array |
 | Tracking SNDR of the sampling switch near Nyquist | bootstrap_tracking | 65 dB | 92.1 | 94.4 | 88.3 | extracted array |
 | On-resistance spread over 0.55 to 1.05 V | bootstrap_tracking | 20 ohm | 4.8 | 9.5 | 3.4 | extracted array |
 | Sampling switch node below VSS | bootstrap_rails | 100 mV | 35 | 56 | 40 | schematic switch |
 | Unboosted switch node above VDD | bootstrap_rails | 100 mV | 42 | 53 | 26 | schematic switch |
 | Largest VGS, VGD or VDS in the switch over the whole run | bootstrap_rails | 1.65 V | 1.54 | 1.56 | 1.56 | schematic switch |
 | Held samples against their best-fit line | bootstrap_rails | 0.25 LSB | 0.08 | 0.06 | 0.12 | extracted array |
-| VREF1 error 6.5 ns after the MSB group draws its charge | ref_settling | 0.24 mV | 0.100 | 0.087 | 0.118 | schematic |
+| VREF1 error 6.5 ns after the MSB group draws its charge | ref_settling | 0.24 mV | 0.096 | 0.086 | 0.118 | schematic |
 | Logic testbench around the model, failures | logic_bench | 0 | 0 | | | RTL and model |
 | Unknown outputs after RESET in Icarus | logic_reset | 0 | 0 | | | RTL |
 | Setup slack, slow and fast corners, 5 % derate | logic_flow | 0 ns | 0.149 | | | routed logic |
@@ -75,10 +79,10 @@ best-case passives).
 
 The logic rows run once, at the flow's own Liberty corners (slow 1.08 V at
 125 C, fast 1.32 V at -40 C), and are printed in the tt column. Every binding
-row is met. The comparator noise stretch figure misses at ff_hot and stands in
-signoff/pending. The slowest bottom-plate time constant at ss_cold (0.49 ns)
-has little margin left after the cdac_driver was made faster for the logic's
-setup budget (doc/failures.rst).
+row is met except kickback_reference, which stands in signoff/pending with
+three recorded attempts, so sar_adc ends in SIGNOFF OPEN. The comparator noise
+stretch row is met at every corner since the noise deck refers the noise to
+the comparator's own pins instead of the far side of its 1 kohm sources.
 
 The kickback figure is the largest differential top-plate excursion from the
 comparator clock's rising edge to the latch trip, for inputs within 1 LSB of
@@ -90,6 +94,18 @@ cancel 63 to 78 % of the kick.
 The step left between decisions is printed apart as hold_step_lsb (0.005,
 0.001 and 0.028 LSB).
 
+kickback_reference repeats that measurement with the bottom plates on both
+cdac_drivers and the reference buffer, in the state of the last decisions of
+a +-15/32 V input (groups 9 to 5 of one side on VSS). The comparator's input
+pair pulls both plates down by 12 to 14 mV while it integrates, that charge
+returns through VREF1 (about 300 ohm) and dips it by 3.2 to 4.9 mV, and only
+the side whose groups are still on VREF1 sees the dip. The plates then part by
+2.8 to 4.5 LSB, and 1 LSB inputs against the heavier side are decided wrong.
+Three attempts (decoupling on VREF1, a cascoded input pair) are recorded in
+doc/failures.rst. The error follows the switched weight, so the converter
+sees it mostly as gain: the DC codes stay within 0.73 LSB of their line, and
+the model takes the effect from its weight deck.
+
 pd_current counts a node as floating when its power-down level follows its
 starting level and it reaches a MOS gate or a block port (the kit cells' pins
 included), read from the netlists as simulated. Nodes that reach only the
@@ -98,8 +114,9 @@ standard cells, cannot turn anything on and are printed apart as stack_nodes.
 
 The drawn array's own top-plate parasitic is 20 fF a side, far below the
 planned 160 fF, so four ring units a side are drawn as a top-plate trim. The
-span is then 1.04 Vpp and the gain error about -4 %, which leaves room for a
-3-sigma comparator offset at each end of the span.
+span is then 1.04 Vpp and the gain error about -4 %. The narrowest span
+(1.038 Vpp at ff_hot) leaves 19 mV at each end, room for a 3-sigma comparator
+offset of 11.3 mV.
 
 Under mismatch (make dc_codes_mismatch, three fixed-seed samples at tt, about
 1030 to 1070 s of CPU each) the 16 DC inputs gave INL of 0.49 to 0.89 LSB and
@@ -123,7 +140,8 @@ each group's weight as its top-plate step in place, with the extracted array
 and comparator, both sampling switches, both drivers and the reference buffer
 attached and the comparator clocked, the sampling transfer and tracking term
 of the switch, VREF1 and the taps as loaded, the comparator's offset and its
-noise from .noise, and the kickback deck's figure. It then runs the model. Its
+noise from .noise, and the figures of the kickback and comparator_memory decks.
+It then runs the model. Its
 comparator noise is estimated from .noise (ngspice has no periodic noise
 analysis and its devices are silent in transient), and the bench prints a line
 that says so. dc_codes runs the same characterisation at its corner and the
@@ -134,8 +152,8 @@ codes that the model is compared with.
 |---|---|
 | one 4096-point SNDR record | 0.1 s |
 | one 1024-code DNL ramp | 1.4 to 1.5 s |
-| characterisation at a corner (weights, offset, noise, kickback) | 143 to 151 s |
-| characterisation of a mismatch sample (weights and divider only) | 42 s on average, 846 s for all 20 |
+| characterisation at a corner (weights, offset, noise, kickback, memory) | 212 to 223 s |
+| characterisation of a mismatch sample (weights and divider only) | 59 s on average, 1184 s for all 20 |
 
 ## Logic
 
@@ -143,8 +161,9 @@ rtl/sar_logic.sv goes through the kit's stock OpenROAD flow by
 scripts/logic/flow.sh (constraints in flow/sar_logic), with CORNERS slow and
 fast and a 5 % derate, in about 75 s. The SDC holds CLKB to SAMPLE, CONV and
 the switch controls to 0.80 ns: the plan allows 1.5 ns from the register to the
-switched bottom plate, the cdac_driver takes 0.65 ns of it at ss_cold, and
-50 ps are kept for the crossings of the corners. The routed path takes 0.65 ns
+switched bottom plate, the cdac_driver takes 0.59 ns of it at ss_cold
+(cdac_settling, switch_delay_ns), and 50 ps are kept for the crossings of the
+corners. The routed path takes 0.65 ns
 at the slow corner and 0.27 ns at the fast one. The transistor benches delay
 the cosimulated logic's outputs by exactly that 0.80 ns, with the bridges and
 kit buffers added on top, so they hold for any routed delay that the flow
@@ -155,8 +174,7 @@ with conversions, clipping beyond the span, PD inside a frame, BIASOK low and
 falling, RESET and the wake count. `make pd_edge_sweep` runs PD and RESET
 edges at 36 offsets across a CLKB period on the routed netlist with its SDF
 delays at the slow and fast corners. It found no failure on the netlist routed
-under the earlier constraint of 0.54 ns (doc/review_runs.rst) and has not been
-repeated on the present one.
+under 0.80 ns (run at commit 9ce5387, doc/review_runs.rst).
 
 ## Pins
 
@@ -280,15 +298,16 @@ project's own open items (missed stretch figures, crossing cases, review finds
 not yet mended), each with its reason, which gate nothing. Four planted faults, each a patch applied to a copy, are caught in CI:
 the bias start-up device's gate (bias_startup), an MSB unit of the array on
 group 8's track (LVS of the array), the divider's quarter tap one segment too
-high (sndr, 50.7 dB at every corner when run by hand) and the wake count
+high (sndr, 51.1 to 51.3 dB in the CI run above) and the wake count
 running while BIASOK is low (logic_bench).
 
-In the CI run above every configuration ended in SIGNOFF PASS (sar_adc,
-comparator and cdac_array). `signoff run signoff/sar_adc.toml --release`, run
-on the same clean clone at commit 0ca325f right after it, ended in SIGNOFF PASS
-(25.8 minutes of wall time). An earlier release run at commit 38b8d05 had ended
-in SIGNOFF FAIL on logic_setup_slack (-0.100 ns) alone, before the faster
-cdac_driver and the 0.80 ns constraint.
+In the CI run above comparator and cdac_array ended in SIGNOFF PASS, and
+sar_adc in SIGNOFF OPEN, because kickback_reference misses its 0.25 LSB and
+stands in signoff/pending; every other row of sar_adc passed, and its faults
+were caught. .ci/run exited with 0. A release cannot be cut while that row is
+open. `signoff run signoff/sar_adc.toml --release` ended in SIGNOFF PASS at
+commit 0ca325f, before the kickback_reference row existed, and has not been
+run since.
 
 ## CPU time
 
@@ -300,17 +319,24 @@ its simulations.
 
 | Bench | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| dc_codes (whole macro, cosimulated logic, then the model's characterisation) | 3.29 us | 982 s | 1048 s | 956 s |
-| wakeup (whole macro, cosimulated logic) | 2.75 us | 616 s | 660 s | 641 s |
-| pd_current (whole macro, gate-level logic, three runs) | 3 x 0.5 us | 400 s | 452 s | 412 s |
-| power (whole macro, gate-level logic) | 0.885 us | 504 s | | |
-| model (characterisation and model) | | 145 s | 151 s | 143 s |
-| model, 20 mismatch samples at tt | | 846 s in all | | |
-| kickback | | 76 s | 73 s | 81 s |
-| kickback, 10 mismatch samples at tt | | 769 s in all | | |
+| dc_codes (whole macro, cosimulated logic, then the model's characterisation) | 3.29 us | 1156 s | 1210 s | 1145 s |
+| wakeup (whole macro, cosimulated logic) | 3.0 us | 790 s | 788 s | 705 s |
+| pd_current (whole macro, gate-level logic, three runs) | 3 x 0.5 us | 373 s | 447 s | 392 s |
+| power (whole macro, gate-level logic, reltol 1e-4) | 0.885 us | 927 s | | |
+| model (characterisation and model) | | 218 s | 224 s | 213 s |
+| model, 20 mismatch samples at tt | | 1184 s in all | | |
+| kickback | | 67 s | 66 s | 69 s |
+| kickback, 10 mismatch samples at tt | | 686 s in all | | |
+| kickback_reference | | 102 s | 107 s | 70 s |
+| cdac_settling (the corner and its 1.08 V, 3.0 V, 85 C case) | | 31 s | 34 s | 32 s |
 | logic_flow (stock flow, two cores) | | about 75 s of wall time | | |
 | other benches, all corners together | | 443 s | | |
 
-That CI run took 1694 s of wall time and 171.0 minutes of CPU (user and
-system time of .ci/run and its children), within the 200 minutes that keep a
-two-core machine inside CI's 120 minutes.
+That CI run took 2342 s of wall time and 207.1 minutes of CPU (user and
+system time of .ci/run and its children). Both miss their aims, 30 minutes of
+wall time on eight cores and 200 minutes of CPU, which keep a two-core machine
+inside CI's 120 minutes, and the miss is listed in signoff/pending. Against
+the run at commit 0ca325f (1694 s, 171.0 minutes) the power bench at the
+sign-off reltol, the wake-up that runs to 3 us with one frame more, the
+memory deck in each characterisation and the reference-path kickback bench
+added the most.
