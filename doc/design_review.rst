@@ -93,7 +93,10 @@ covers the finding, and says where that does not exist yet.
        VDDA.
      - Drawn lengths in the cell files, and the largest terminal voltages of
        every device in a whole-macro wake-up at ff_hot (make stress),
-       recorded in the review runs.
+       recorded in the review runs. The edges that junctions clamped past a
+       rail (4.22 V on the bias start-up, 3.96 V on the level shifter loads)
+       are mended. The VREF1 switch gates still pass VDDA by up to 0.14 V for
+       under a nanosecond, which stands in signoff/pending.
    * - 8
      - Separate P and N followers for VREF1 with an ordinary 2 mV offset
        between them make code 512 about 0.85 LSB too wide and code 511 as
