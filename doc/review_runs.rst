@@ -37,17 +37,23 @@ case with ff) except in the last two columns, where they are set against it.
      - 10.7
      - 2.5
    * - cdac_settling (group tau, 0.5 ns)
-     - 0.68, missed
-     - 0.52, missed
-     - 0.27
-     - 0.42
-     - 0.45
+     - 0.39
+     - 0.28
+     - 0.16
+     - 0.25
+     - 0.25
    * - cdac_settling (residual, 0.25 LSB)
-     - 0.041
-     - 0.006
-     - 0.004
-     - 0.012
-     - 0.021
+     - 0.002
+     - 0.016
+     - 0.018
+     - 0.015
+     - 0.007
+   * - cdac_settling (break-before-make margin, 0 mV)
+     - 516
+     - 298
+     - 493
+     - 646
+     - 281
    * - cdac_span (span, 1.0 Vpp)
      - 1.121
      - 1.112
@@ -85,10 +91,13 @@ case with ff) except in the last two columns, where they are set against it.
      - 0.133
      - 0.145
 
-Every block works at every crossing. The slowest bottom-plate time constant
-misses its 0.5 ns budget at both hot low-supply crossings, while the top-plate
-residual that the budget protects stays below 0.05 LSB. A wider switch made the
-pull-down slower (doc/failures.rst), so the case is listed in signoff/pending.
+Every block works at every crossing. The cdac_settling rows come from a run at
+commit 0d3f801 with the boosted cdac_driver and the present level shifter
+(``signoff sim sweeps/sweeps.toml cdac_settling --corner CROSSINGS``). Before
+that driver the slowest time constant took 0.68 and 0.52 ns at the two hot
+low-supply crossings, and that case is now the own row group_tau_hot_low in
+CI. The other rows come from the earlier run of ``make crossings`` and were not
+repeated after the driver, level shifter and bias generator changes.
 The kickback_mismatch samples also ran at each crossing, since --corner
 overrides a row's own corners, and are not read here.
 
