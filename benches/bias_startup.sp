@@ -8,7 +8,7 @@ vdda vdda 0 {vdda}
 vpd pdsrc 0 pwl(0 {vdd} 0.2u {vdd} 0.2001u 0 2.5u 0 2.5001u {vdd} 2.8u {vdd} 2.8001u 0)
 rpd pdsrc pd 1k
 * PDH from the level shifter, as in the macro
-xshift pd pdh pdhb vdd vdda 0 level_shifter
+xshift pd pdh pdhb vdd vdda 0 level_shifter cu=6u
 vrefin refsrc 0 0.6
 rrefin refsrc vrefin 1k
 

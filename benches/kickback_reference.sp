@@ -19,7 +19,7 @@ vdda vdda 0 {vdda}
 * power-down released, references from the reference buffer
 vpd pdin 0 0
 rpd pdin pd 1k
-xpdshift pd pdh pdhb vdd vdda 0 level_shifter
+xpdshift pd pdh pdhb vdd vdda 0 level_shifter cu=6u
 xbias pdh iopamp ifollow biasok vdd vdda 0 bias_gen
 xokload biasok 0 cparasitic c=5f
 vrefin refin 0 0.6

@@ -1,5 +1,5 @@
 * level_shifter
-.subckt level_shifter IN OUT OUTB VDD VDDA VSS
+.subckt level_shifter IN OUT OUTB VDD VDDA VSS cu=2u
 
 * input inverters on VDD
 * Each pull-down gate falls through a narrow long nmos, so a pull-down lets go of its output only
@@ -29,7 +29,9 @@ xmlb OUTB inb VDD VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1
 xcno OUT IN cap_cmim w=1.2u l=1.2u $ 2.4 fF, near the gate-to-drain overlap of xmn2
 
 * power-up default: OUT starts high (power-down) when VDDA rises before VDD, because both pull-downs are off then
-xcu OUT VDDA cap_cmim w=2u l=2u
+* The PD shifter takes cu=6u, since PDH also carries the 25 fF of bias_gen's slow copy through 200 kohm,
+* and with 2 um PDH came up at 1.16 V with PDHB at VDDA in a 1 us VDDA ramp at ff_hot.
+xcu OUT VDDA cap_cmim w={cu} l={cu}
 xcd OUTB VSS cap_cmim w=2u l=2u
 
 * wiring

@@ -2,7 +2,7 @@
 .subckt sar_adc VINP VINN VREFIN CLKS CLKB PD RESET D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 READY VDD VDDA VSS
 
 * power-down at VDDA levels
-xpdshift PD PDH PDHB VDD VDDA VSS level_shifter
+xpdshift PD PDH PDHB VDD VDDA VSS level_shifter cu=6u
 
 * bias and references
 xbias PDH IOPAMP IFOLLOW BIASOK VDD VDDA VSS bias_gen

@@ -485,3 +485,15 @@ BIASOK inside the start-up overshoot
    currents within 0.07 to 0.49% of their final values. READY comes one
    frame later, 1.56 us after PD at every corner against 1.36 us before, so
    the wakeup deck now runs to 3 us to read the settled code.
+
+PD level shifter powered up enabled at ff_hot
+   After the level shifter and bias generator repairs, make supply_order at
+   ff_hot with a 1 us VDDA ramp and VDD at 0 left PDH at 1.16 V and PDHB at
+   VDDA, the enabled state that finding 2 of the design review rules out.
+   PDH now also carries the 25 fF of bias_gen's slow copy of PDH through
+   200 kohm, which is fast against the ramp, so the 2 um cap_cmim from OUT to
+   VDDA no longer won the race against the other side. The level shifter
+   takes its power-up cap as a parameter, and the PD shifter has 6 um
+   (cu=6u), while the cdac_driver's shifters keep 2 um. PDH then sits at
+   VDDA when VDDA is up at ss_cold and ff_hot (1 us ramps), and the bias
+   start-up is unchanged (0.139 to 0.171 us).

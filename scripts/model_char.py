@@ -126,7 +126,7 @@ def weight_deck(header, netlist, vdd, clocked=True):
         "* power-down released, references from the reference buffer",
         "vpd pd_source 0 0",
         "rpd pd_source pd 1k",
-        "xpdshift pd pdh pdhb vdd vdda 0 level_shifter",
+        "xpdshift pd pdh pdhb vdd vdda 0 level_shifter cu=6u",
         "xbias pdh iopamp ifollow biasok vdd vdda 0 bias_gen",
         "xokload biasok 0 cparasitic c=5f",
         f"vrefin refin_source 0 {VREFIN_V}",
