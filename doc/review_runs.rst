@@ -140,38 +140,42 @@ top-plate parasitic is 20 fF a side instead of the budgeted 160 fF.
 Supply order
 ------------
 
-``make supply_order`` ramps VDDA with VDD at 0, then ramps VDD with PD and
-RESET following it, on the whole macro with the gate-level logic, and reads the
-largest terminal voltage of every device (scripts/stress.py). These runs were
-made before the last revision of the sampling switch.
+``make supply_order`` ramps VDDA with VDD at 0, then ramps VDD over 10 us with
+PD and RESET following it, on the whole macro with the gate-level logic, and
+reads the largest terminal voltage of every device (scripts/stress.py). The
+runs start from every node at 0 V, and the VDD ramp is cut into 50 ns
+segments (doc/failures.rst). The 1 us runs below were made at commit 30e9a43,
+with the PD level shifter's 6 um power-up cap.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, VDDA ramp
      - PDH with VDD absent
+     - PDH at the end
      - Largest sg13_lv VGS / VDS
      - Largest sg13_hv VGS
    * - ss_cold, 1 us
      - 3.0 V (power-down)
-     - 1.08 / 1.10 V
-     - 3.00 V
+     - 3.0 V
+     - 1.08 / 1.12 V
+     - 3.01 V
    * - ff_hot, 1 us
      - 3.6 V (power-down)
-     - 1.32 / 1.32 V
-     - 3.61 V
-   * - ff_hot, 1 ms
-     - 3.6 V (power-down)
+     - 3.6 V
      - 1.32 / 1.32 V
      - 3.60 V
-   * - ss_cold, 1 ms
-     - not reached
-     -
-     -
 
-The level shifter comes up in power-down in every run that reached the end of
-the VDDA ramp, the follower gate stays at 0 V, and no sg13_lv device sees more
-than its supply. The 1 ms runs do not complete (signoff/pending).
+The level shifter comes up in power-down, the follower gate stays at 0 V, and
+no sg13_lv device sees more than its supply. With the 2 um power-up cap, the
+run at ff_hot left PDH at 1.16 V with PDHB at VDDA, because PDH now also
+carries bias_gen's slow copy of PDH (doc/failures.rst).
+
+A 1 ms VDDA ramp at ss_cold, run at commit 19391b1 (before the level shifter,
+driver and bias generator changes), completed in 57 minutes of CPU with PDH at
+VDDA throughout, sg13_lv devices within 1.12 V and sg13_hv devices within
+3.0 V. The 1 ms runs on the present design had not completed when this was
+written, so signoff/pending keeps the case.
 
 Late VDDA
 ---------
