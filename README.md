@@ -204,7 +204,7 @@ under 0.80 ns (run at commit 9ce5387, doc/review_runs.rst).
 | ref_follower | cells/ref_follower.spice | replica follower in the loop, gate RC filter, two output followers on VREF1 |
 | ref_divider | cells/ref_divider.spice | eight matched rppd segments with taps at 1/2, 1/4 and 1/8 |
 | bias_gen | cells/bias_gen.spice | self-biased current reference, start-up path, BIASOK delayed until the currents have settled, power-down switches released from a 5 ns copy of PDH |
-| level_shifter | cells/level_shifter.spice | PD to VDDA levels, powers up in power-down while VDD is absent; each pull-down lets go only after the other side has switched |
+| level_shifter | cells/level_shifter.spice | PD to VDDA levels, powers up in power-down while VDD is absent (6 um power-up cap in the PD shifter); each pull-down lets go only after the other side has switched |
 | ref_buffer | cells/ref_buffer.spice | op-amp, follower and both dividers |
 | sar_adc | cells/sar_adc.spice | the macro, with sg13g2_lgcp_1 clock gates and one sg13g2_nor3_1 comparator clock |
 | sar_logic | rtl/sar_logic.sv | frame sequencer, SAR register, output register, wake-up counter |
