@@ -200,13 +200,13 @@ gated CLKB.
 .. figure:: wakeup.png
 
    PD, READY, VREF1 and the code D in a wake-up at tt with a +15/32 V input
-   (transistors, CI run at commit b9b930b; READY rises 1.560 us after PD).
+   (transistors, CI run at commit 30e9a43; READY rises 1.560 us after PD).
 
 Results
 -------
 
 Every figure below comes from the whole sign-off run of the CI script on a
-clean clone at commit b9b930b on 2026-12-24. Transistor figures simulate the
+clean clone at commit 30e9a43 on 2026-12-24. Transistor figures simulate the
 comparator and the capacitor array from their extracted layouts (capacitance
 only) and the other blocks as schematics with junction areas and estimated
 wire loads. Model figures come from the real-number model with parameters
@@ -227,7 +227,7 @@ limit, while every other binding row was met.
      - Source
    * - 16 DC codes, worst distance from the best-fit line
      - 2 LSB
-     - 0.73
+     - 0.66
      - 0.00
      - 0.66
      - transistors
@@ -264,7 +264,7 @@ limit, while every other binding row was met.
      - model
    * - SFDR at -0.5 dBFS near Nyquist (stretch)
      - 65 dB
-     - 77.3
+     - 77.2
      - 79.8
      - 77.6
      - model
@@ -371,12 +371,12 @@ takes 0.65 ns at the slow corner.
      - ff_hot
      - Source
    * - Gain error against the 1.0 Vpp span
-     - -4.05 %
+     - -4.03 %
      - -4.69 %
      - -3.42 %
      - transistors
    * - Systematic offset
-     - -0.06 LSB
+     - -0.13 LSB
      - 0 LSB
      - -0.06 LSB
      - transistors
@@ -410,21 +410,21 @@ above.
 .. figure:: dc_codes.png
 
    Codes and distance from the best-fit line of the 16 DC conversions at the
-   three corners (transistors, CI run at commit b9b930b).
+   three corners (transistors, CI run at commit 30e9a43).
 
 .. figure:: model_dnl.png
 
-   DNL of the 20 mismatch samples at tt (model, CI run at commit b9b930b).
+   DNL of the 20 mismatch samples at tt (model, CI run at commit 30e9a43).
 
 .. figure:: model_spectrum.png
 
    Spectrum of a -0.5 dBFS sine near Nyquist at tt, 4096 samples, comparator
-   noise estimated from .noise (model, CI run at commit b9b930b).
+   noise estimated from .noise (model, CI run at commit 30e9a43).
 
 .. figure:: model_agreement.png
 
    Model codes against transistor codes on the 16 DC inputs at tt (CI run at
-   commit b9b930b).
+   commit 30e9a43).
 
 Mismatch and crossings
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -31,23 +31,23 @@ Source column says which blocks a figure rests on; signoff's own table calls
 every row of the macro's configuration "on the schematic" because the
 configuration is of kind models. The figures are those of the whole `signoff
 run` of .ci/run on a clean clone with an empty HOME on 2026-12-24, at commit
-b9b930b (its spec/values.csv), at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold
+30e9a43 (its spec/values.csv), at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold
 (1.08 V, 3.0 V, -20 C, worst-case passives) and ff_hot (1.32 V, 3.6 V, 85 C,
 best-case passives).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| DC codes, worst distance from the best-fit line | dc_codes | 2 LSB | 0.73 | 0.00 | 0.66 | extracted core, schematic rest |
-| Gain error against the 1.0 Vpp span (reported) | dc_codes | none | -4.05 % | -4.69 % | -3.42 % | extracted core, schematic rest |
-| Systematic offset (reported) | dc_codes | none | -0.06 LSB | 0 LSB | -0.06 LSB | extracted core, schematic rest |
+| DC codes, worst distance from the best-fit line | dc_codes | 2 LSB | 0.66 | 0.00 | 0.66 | extracted core, schematic rest |
+| Gain error against the 1.0 Vpp span (reported) | dc_codes | none | -4.03 % | -4.69 % | -3.42 % | extracted core, schematic rest |
+| Systematic offset (reported) | dc_codes | none | -0.13 LSB | 0 LSB | -0.06 LSB | extracted core, schematic rest |
 | Model against transistors on the 16 DC codes | dc_codes | 1 LSB | 1 | 0 | 1 | model and transistors |
 | Comparator offset, sigma of 20 mismatch samples, worse of 0.8 and 0.5 V common mode (reported) | comparator_offset | none | 3.77 mV | | | extracted comparator |
 | Kickback, comparator clock to latch trip | kickback | 0.25 LSB | 0.014 | 0.015 | 0.015 | extracted comparator and array, schematic switch |
 | Kickback through the reference buffer and drivers, groups 9 to 5 of one side on VSS (unmet, pending) | kickback_reference | 0.25 LSB | 3.77 | 2.76 | 4.52 | extracted comparator and array, schematic drivers, buffer and switch |
 | Kickback, worst of 10 mismatch samples | kickback | 0.25 LSB | 0.080 | | | extracted comparator and array, schematic switch |
 | Worst DNL over 20 mismatch samples | model | 0.7 LSB | 0.48 | | | model |
-| SNDR at -0.5 dBFS near Nyquist | model | 54 dB | 59.86 | 60.11 | 59.35 | model |
-| SFDR at -0.5 dBFS near Nyquist (stretch) | model | 65 dB | 77.26 | 79.84 | 77.55 | model |
+| SNDR at -0.5 dBFS near Nyquist | model | 54 dB | 59.85 | 60.11 | 59.35 | model |
+| SFDR at -0.5 dBFS near Nyquist (stretch) | model | 65 dB | 77.21 | 79.84 | 77.55 | model |
 | Wake-up, PD falling to READY | wakeup | 2 us | 1.560 | 1.560 | 1.560 | extracted core, schematic rest |
 | First READY code against the code 1 us later | wakeup | 1 LSB | 0 | 0 | 0 | extracted core, schematic rest |
 | Power-down current, both rails | pd_current | 5 uA | | | 2.90 | gate-level logic |
@@ -103,7 +103,7 @@ the side whose groups are still on VREF1 sees the dip. The plates then part by
 2.8 to 4.5 LSB, and 1 LSB inputs against the heavier side are decided wrong.
 Three attempts (decoupling on VREF1, a cascoded input pair) are recorded in
 doc/failures.rst. The error follows the switched weight, so the converter
-sees it mostly as gain: the DC codes stay within 0.73 LSB of their line, and
+sees it mostly as gain: the DC codes stay within 0.66 LSB of their line, and
 the model takes the effect from its weight deck.
 
 pd_current counts a node as floating when its power-down level follows its
@@ -152,8 +152,8 @@ codes that the model is compared with.
 |---|---|
 | one 4096-point SNDR record | 0.1 s |
 | one 1024-code DNL ramp | 1.4 to 1.5 s |
-| characterisation at a corner (weights, offset, noise, kickback, memory) | 212 to 223 s |
-| characterisation of a mismatch sample (weights and divider only) | 59 s on average, 1184 s for all 20 |
+| characterisation at a corner (weights, offset, noise, kickback, memory) | 219 to 227 s |
+| characterisation of a mismatch sample (weights and divider only) | 56 s on average, 1113 s for all 20 |
 
 ## Logic
 
@@ -319,20 +319,20 @@ its simulations.
 
 | Bench | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| dc_codes (whole macro, cosimulated logic, then the model's characterisation) | 3.29 us | 1156 s | 1210 s | 1145 s |
-| wakeup (whole macro, cosimulated logic) | 3.0 us | 790 s | 788 s | 705 s |
-| pd_current (whole macro, gate-level logic, three runs) | 3 x 0.5 us | 373 s | 447 s | 392 s |
-| power (whole macro, gate-level logic, reltol 1e-4) | 0.885 us | 927 s | | |
-| model (characterisation and model) | | 218 s | 224 s | 213 s |
-| model, 20 mismatch samples at tt | | 1184 s in all | | |
-| kickback | | 67 s | 66 s | 69 s |
-| kickback, 10 mismatch samples at tt | | 686 s in all | | |
-| kickback_reference | | 102 s | 107 s | 70 s |
-| cdac_settling (the corner and its 1.08 V, 3.0 V, 85 C case) | | 31 s | 34 s | 32 s |
+| dc_codes (whole macro, cosimulated logic, then the model's characterisation) | 3.29 us | 1181 s | 1198 s | 1128 s |
+| wakeup (whole macro, cosimulated logic) | 3.0 us | 783 s | 755 s | 696 s |
+| pd_current (whole macro, gate-level logic, three runs) | 3 x 0.5 us | 368 s | 438 s | 385 s |
+| power (whole macro, gate-level logic, reltol 1e-4) | 0.885 us | 919 s | | |
+| model (characterisation and model) | | 225 s | 229 s | 221 s |
+| model, 20 mismatch samples at tt | | 1113 s in all | | |
+| kickback | | 71 s | 75 s | 75 s |
+| kickback, 10 mismatch samples at tt | | 665 s in all | | |
+| kickback_reference | | 101 s | 108 s | 68 s |
+| cdac_settling (the corner and its 1.08 V, 3.0 V, 85 C case) | | 29 s | 33 s | 29 s |
 | logic_flow (stock flow, two cores) | | about 75 s of wall time | | |
 | other benches, all corners together | | 443 s | | |
 
-That CI run took 2342 s of wall time and 207.1 minutes of CPU (user and
+That CI run took 2367 s of wall time and 206.4 minutes of CPU (user and
 system time of .ci/run and its children). Both miss their aims, 30 minutes of
 wall time on eight cores and 200 minutes of CPU, which keep a two-core machine
 inside CI's 120 minutes, and the miss is listed in signoff/pending. Against
