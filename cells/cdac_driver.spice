@@ -42,11 +42,11 @@ xmnb swd swb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 * whenever the kick node is above VDD, and otherwise m stays an hv threshold below VDD.
 xcboost kick swd cap_cmim w={cboost} l={cboost} $ sized against xmdis's gate for a kick of 0.7 V at ss_cold
 xmkick kick SW VDD kick sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u $ recharges the kick node to VDD while SW is low, long so it barely leaks while kicked; its well follows the kick node
-xmdis gate kick m VSS sg13_hv_nmos w={wdis} l=0.6u as={wdis*0.34u} ad={wdis*0.34u} ps={2*wdis+0.68u} pd={2*wdis+0.68u} $ half the switch width for 0.58 ns at ss_cold, L 0.6 um because the drain sees all of VDDA
+xmdis gate kick m VSS sg13_hv_nmos w={wdis} l=0.6u as={wdis*0.34u} ad={wdis*0.34u} ps={2*wdis+0.68u} pd={2*wdis+0.68u} $ half the switch width for 0.59 ns at ss_cold, L 0.6 um because the drain sees all of VDDA
 xmen m SW VSS VSS sg13_lv_nmos w={wdis} l=0.13u as={wdis*0.34u} ad={wdis*0.34u} ps={2*wdis+0.68u} pd={2*wdis+0.68u}
 
 * break before make: node ready rises only once the switch gate is below the hv threshold
-xmdet ready gate VSS VSS sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.7u pd=4.7u $ 2 um against the 0.5 um xmpr, so the pull-down turns on with the switch gate at 0.07 to 0.29 V
+xmdet ready gate VSS VSS sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.7u pd=4.7u $ 2 um against the 0.5 um xmpr, so the pull-down turns on with the switch gate at 0.06 to 0.25 V
 xmpr ready swb VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 xmnr ready swb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 

@@ -23,7 +23,7 @@ xmp2 OUT OUTB VDDA VDDA sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 * low-side lift from VDD: each output is pulled towards VDD minus a threshold as soon as its pull-down
 * is told to let go, so it never floats while that pull-down's channel empties
 xmlo OUT ing VDD VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lifts OUT before xmn2 lets go
-xmlb OUTB inb VDD VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of xmlo, 1 um slowed the switch gate rise at ss_cold to a 0.495 ns group 9 time constant
+xmlb OUTB inb VDD VSS sg13_hv_nmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of xmlo, 1 um slowed the switch gate rise at ss_cold (0.495 ns group 9 time constant with the earlier driver)
 
 * IN falls just before inb rises, so this cancels part of the kick of xmn2's gate on OUT
 xcno OUT IN cap_cmim w=1.2u l=1.2u $ 2.4 fF, near the gate-to-drain overlap of xmn2
