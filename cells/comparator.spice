@@ -2,33 +2,33 @@
 .subckt comparator INP INN CLK OUTP OUTN VDD VSS
 
 * preamplifier
-xtail tail CLK VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ in triode: about 160 uA at 0.8 V common mode, and a low enough drop for a 4 ns decision at 0.5 V and ss_cold
+* The tail conducts whenever the inputs are up, so the input pair's gate charge never changes with the
+* clock. A tail switched by the clock drew about 12.7 mV of common-mode charge from the top plates at
+* each decision, and VREF1 returned it to one side only. Only the integrator nodes are clocked, and the
+* cascodes keep their fall off the pair's drains.
+xtail tail VDD VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ in triode, 50 to 180 uA over the corners and common modes; 3.9 ns decision at 0.5 V and ss_cold
 * Each input device is two fingers of 5 um, drawn as a cross-coupled quad with the other input.
-* 0.4 um sits near the lowest threshold, and 4 um2 per device serves offset and noise within the
-* 40 fF input budget.
-xinp1 fn INP tail VSS sg13_lv_nmos w=5u l=0.4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ two 5 um fingers interdigitated with xinn, 0.4 um near the lowest threshold, 4 um2 for offset and noise
-xinp2 fn INP tail VSS sg13_lv_nmos w=5u l=0.4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xinn1 fp INN tail VSS sg13_lv_nmos w=5u l=0.4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xinn2 fp INN tail VSS sg13_lv_nmos w=5u l=0.4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xresetn fn CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges the integrator in about 1 ns at ss_cold
-xresetp fp CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matched to xresetn
-xresettail tail CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ parks the tail at VDD so every evaluation starts from the same state
+xinp1 cn INP tail VSS sg13_lv_nmos w=5u l=0.25u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 2.5 um2 a side, the gate charge that the late fall of cn couples back scales with it
+xinp2 cn INP tail VSS sg13_lv_nmos w=5u l=0.25u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xinn1 cp INN tail VSS sg13_lv_nmos w=5u l=0.25u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xinn2 cp INN tail VSS sg13_lv_nmos w=5u l=0.25u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xcascn fn VDD cn VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=6.36u pd=5.76u $ cn moves about 5% of fn; wider or longer raises cn, so the cascode leaves saturation before the latch trips
+xcascp fp VDD cp VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=6.36u pd=5.76u
+xresetn fn CLK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4.76u $ holds fn within 60 mV of VDD against the static tail current
+xresetp fp CLK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4.76u
 
 * integrating loads
-* About 20 fF each. With the drawn wiring and the devices on it, each integrator node carries about
-* 55 fF, which sets the integration time and so the noise.
-xcintn fn VSS cap_cmim w=3.6u l=3.6u $ about 20 fF, with the drawn wiring near the former 38 fF on fn, sets the integration time
-xcintp fp VSS cap_cmim w=3.6u l=3.6u
+xcintn fn VSS cap_cmim w=6u l=6u $ 54 fF, the integration time that holds the noise near 200 uV with the static tail
+xcintp fp VSS cap_cmim w=6u l=6u
 
 * kickback dummies
-* Each dummy is half an input device with drain and source on the opposite integrator node. Its two
-* overlaps and, once fn falls into triode, its half channel match the gate-drain capacitance of the
-* input device, so the differential charge returns in antiphase. It is drawn as two 2.5 um fingers,
-* one in each row of the quad.
-xdummyp1 fp INP fp VSS sg13_lv_nmos w=2.5u l=0.4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ two 2.5 um fingers, half of xinp, at both ends of the input row
-xdummyp2 fp INP fp VSS sg13_lv_nmos w=2.5u l=0.4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xdummyn1 fn INN fn VSS sg13_lv_nmos w=2.5u l=0.4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xdummyn2 fn INN fn VSS sg13_lv_nmos w=2.5u l=0.4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* Each dummy is half an input device with drain and source on the other side's cascode node. Its two
+* overlaps match the input device's gate-drain overlap, so the differential charge returns in
+* antiphase. It is drawn as two 2.5 um fingers, one in each row of the quad.
+xdummyp1 cp INP cp VSS sg13_lv_nmos w=2.5u l=0.25u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ two 2.5 um fingers, half of xinp, at both ends of the input row
+xdummyp2 cp INP cp VSS sg13_lv_nmos w=2.5u l=0.25u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xdummyn1 cn INN cn VSS sg13_lv_nmos w=2.5u l=0.25u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xdummyn2 cn INN cn VSS sg13_lv_nmos w=2.5u l=0.25u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * latch clock
 xclkbn clkb CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives the latch reset gates only
@@ -71,7 +71,8 @@ xholdnp2 OUTN OUTP VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p
 
 * held in power-down (CLK low):
 * fn, fp by xresetn, xresetp to VDD
-* tail by xresettail to VDD
+* cn, cp by xcascn, xcascp from fn and fp
+* tail by xtail to VSS, with the input pair off since the top plates are clamped to VSS
 * clkb by xclkbp to VDD
 * sp, sn by xlatchpp, xlatchpn to VDD
 * lp, ln by xresetlp, xresetln to VSS

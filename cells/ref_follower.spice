@@ -23,6 +23,12 @@ xmfb VDD filtered VREF1 VSS sg13_hv_nmos w=78u l=0.6u ng=6 as=26.5p ad=26.5p ps=
 xmsa VREF1 sink VSS VSS sg13_lv_nmos w=12u l=2u ng=12 as=4.08p ad=4.08p ps=24.7u pd=24.7u $ 60 uA, the divider adds 36 uA
 xmsb VREF1 sink VSS VSS sg13_lv_nmos w=12u l=2u ng=12 as=4.08p ad=4.08p ps=24.7u pd=24.7u $ 60 uA, the divider adds 36 uA
 
+* decoupling
+* The comparator's residual common-mode kick returns through VREF1 onto the side whose groups are
+* still on it. 2 pF halves that dip, and more would let the followers restore the MSB's charge too
+* slowly (2.5 pF missed ref_recovery at ss_cold).
+xcdec VREF1 VSS cap_cmim w=36.5u l=36.5u $ 2 pF
+
 * sink bias
 xmsd IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit, 5 uA in
 xrsink IBIAS sink VSS rppd w=1u l=40u $ 10 kohm, filters the sink bias
