@@ -497,3 +497,15 @@ PD level shifter powered up enabled at ff_hot
    (cu=6u), while the cdac_driver's shifters keep 2 um. PDH then sits at
    VDDA when VDDA is up at ss_cold and ff_hot (1 us ramps), and the bias
    start-up is unchanged (0.139 to 0.171 us).
+
+Comparator inputs coupled to the integrator nodes
+   The first drawn comparator ran the Metal2 tracks of INP, INN, fn and fp
+   side by side at 0.5 um pitch above the input quad, and its extraction
+   coupled 3.2 fF from each input to fn and to fp, so every fall of the
+   integrator nodes drew common-mode charge from the top plates. In the
+   layout of the cascoded pair the gates leave the quad upwards to the input
+   tracks and the drains leave it downwards to cn and cp near the axis, and
+   ground verticals flank the inputs where they cross the axis. Each input
+   now couples 0.17 fF to cn and cp and 0.01 fF to fn and fp, and every
+   coupling of INP above 0.1 fF matches that of INN to the mirror node
+   within 1% (extracted, bb9abcd).
