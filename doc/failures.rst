@@ -365,6 +365,64 @@ Kickback through the reference path
    tt, the VREF1 dip over its impedance) would need a reference impedance under about 20 ohm, or 50 pF or more
    of decoupling, which ref_recovery rules out with the present followers.
 
+Comparator's common-mode kick at its source
+   The kick of the note above was then cut in the comparator itself. The
+   attempts were simulated on the extracted netlist of the earlier layout
+   with devices patched in, with the kickback_reference deck at tt, and the
+   common-mode kick of each was read on 1.48 pF plates at 0.5, 0.57 and
+   0.8 V and at the three corners:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Result
+      * - Antiphase devices: an nmos of 2 um on each input, drain and source
+          on a node that rises as the comparator clock rises, so its channel
+          returns charge as the pair's forms, with the cascodes and the tail
+          resting near its operating level
+        - kickback_reference 0.62 LSB. The antiphase device lets go when its
+          node passes the input less a threshold, and the pair takes charge
+          when the tail falls past the same level, so one leads the other by
+          0.1 to 0.2 ns in a direction that turns with the common mode. The
+          plates saw spikes of +1.3 to -2.6 mV, and no delay of the
+          antiphase node suited 0.5 and 0.8 V at once.
+      * - A static tail (0.5/0.5 um nmos with its gate on VDD) and cascodes
+          between the pair and fn, fp, so the pair's gate charge no longer
+          changes with the clock
+        - 0.32 LSB, common-mode kick 0.9 mV. What is left is the cascode
+          node falling by about 5% of fn while fn integrates, and faster as
+          the cascode nears triode at the latch trip. Input-referred noise
+          rose to 224 uV at tt, because the integration starts at the clock
+          edge instead of after the tail has fallen.
+      * - The static tail at 1.5/0.5 um with a smaller pair (two 5/0.25 um
+          fingers), dummies on the cascode nodes, 6 um integrating
+          capacitors, the input wiring kept 5 um from the drain tracks, and
+          2 pF on VREF1
+        - kept: kickback_reference 0.176, 0.096 and 0.184 LSB at tt, ss_cold
+          and ff_hot on the drawn layout, common-mode kick 0.67 to 0.90 mV,
+          no decision against the input
+
+   The dummies add as much overlap on the cascode nodes as the pair's own
+   drains, and they double the residual kick (0.54 against 0.29 mV at
+   0.5 V), but the specification names them and they take the differential
+   kickback from 0.023 to 0.001 LSB. Longer or wider cascodes raise the
+   cascode node, so they leave saturation before the latch trips and the
+   kick grows (1.0 to 1.3 mV with 8/0.25 um). Without the 2 pF the kept
+   design read 0.27 and 0.43 LSB at ss_cold and ff_hot.
+
+Comparator noise with the static tail
+   The static tail starts the integration at the clock edge, and the drawn
+   integrator nodes carry less wiring, so the noise estimate reads 214, 199
+   and 271 uV at tt, ss_cold and ff_hot against the stretch figure of
+   200 uV (the earlier comparator read 141, 107 and 188 uV). Three changes
+   were tried on the extracted netlist and none was kept: integrating
+   capacitors of 6.6 um square gave 254 uV at ff_hot and 3.87 ns at
+   ss_cold; input fingers of 7/0.18 um gave 278 uV; both together gave
+   249 uV but 4.19 ns at ss_cold, over the 4 ns decision limit. A wider
+   tail shortens the integration at ff_hot further. The noise stays listed
+   in signoff/pending as a missed stretch figure.
+
 Supply-order runs that stopped
    The supply-order deck (VDDA ramped with VDD at 0, then VDD) found no
    operating point with both supplies at 0 at ss_cold, because the isolated
