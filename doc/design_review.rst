@@ -6,8 +6,12 @@ specification and the plan. Each finding below was worked as a concrete failing
 case, and the plan was changed before circuits were drawn. No limit was eased.
 A second reading of the plan added findings 8 to 10. The review of the first
 whole-macro landing added findings 11 to 15, and the review of the drawn-core
-landing added findings 16 to 22. The last column names the test or run that
-covers the finding, and says where that does not exist yet.
+landing added findings 16 to 22. The review of the model and logic landing
+added findings 23 to 28, of which 23 and 28 are in the table. Findings 24 to
+27 (the model's threshold per decision state, the documents, the model's
+wake-up parameters and the CI cost) are not covered yet. The last column
+names the test or run that covers the finding, and says where that does not
+exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -258,3 +262,23 @@ covers the finding, and says where that does not exist yet.
      - The bench reads the codes of its three measured frames and prints
        their largest distance from the ideal transfer of the trimmed span.
      - power_converting row (at most 4 LSB) beside power at tt in CI.
+   * - 23
+     - Codes 767 and 256 never appeared in conversions stepped by 0.25 LSB
+       across the major carries at tt. The comparator's input pair drew
+       12.7 mV of common-mode charge from the top plates each time its
+       clocked tail turned on and its integrator nodes fell. VREF1 returned
+       that charge onto the side whose groups were still on it, so the
+       threshold moved with the switching state, by 1.3 LSB from decision 2
+       of the 767/768 carry to the final decisions beside it. The kickback
+       bench missed it because it put the bottom plates on ideal sources.
+     - high
+     - The comparator's tail is static and the input pair is cascoded, so
+       its gate charge no longer follows the clock and the integrator nodes'
+       fall stays off its drains. The inputs are drawn 5 um from the drain
+       tracks, and VREF1 carries 2 pF. The common-mode kick is 0.67 to
+       0.90 mV. The kickback bench also judges the plates with the real
+       drivers and reference buffer in an unbalanced state.
+     - kickback at every corner in CI (worse of ideal references and the
+       reference path), kickback_mismatch, the carry_threshold row at every
+       corner, and make carries at every corner, recorded in
+       doc/review_runs.rst.
