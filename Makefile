@@ -51,7 +51,7 @@ CROSSINGS := ss_hot_low,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES := bootstrap_tracking cdac_settling cdac_span kickback comparator_decision comparator_memory \
 	opamp_loop ref_settling bias_startup
 
-.PHONY: dc_codes_second dc_codes_mismatch crossings supply_order vdda_late stress kickback_dummies pd_edge_sweep kickback_reference
+.PHONY: dc_codes_second dc_codes_mismatch crossings supply_order vdda_late stress kickback_dummies pd_edge_sweep
 
 dc_codes_second: all
 	@signoff sim $(SWEEPS) dc_codes_second --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/dc_codes_second
@@ -79,10 +79,6 @@ kickback_dummies:
 	@cd $(DUMMIES_COPY) && patch -s -p1 < sweeps/dummies_on_vss.patch && $(MAKE) --no-print-directory layout
 	@cd $(DUMMIES_COPY) && signoff sim signoff/sar_adc.toml kickback --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
 		--out build/signoff/kickback
-
-# kickback through the reference buffer and drivers at the three corners
-kickback_reference: all
-	@signoff sim $(SIGNOFF_CONFIG) kickback_reference --corner tt,ss_cold,ff_hot -j 2 --out build/signoff/kickback_reference
 
 # PD and RESET edges across a CLKB period, gate level with the flow's delays
 pd_edge_sweep: all

@@ -119,7 +119,7 @@ seeds the noise, and ``noise_on 0`` turns it off.
    * - kickback
      - V
      - 0
-     - kickback deck
+     - kickback deck, part on ideal references (run with ``-D ideal_only``)
    * - memory
      - V
      - 0
@@ -161,10 +161,9 @@ converts its 16 inputs on the model with the noise off.
 The comparator's kick while it evaluates reaches the plates through VREF1 and
 the groups still on it. With the plates far apart in switched weight, as after
 a large input, the plates move apart by 0.6% of that weight at tt, which shifts
-the last decisions of a +-15/32 V input by about 2 LSB. The kickback deck, with
-both sides on ideal references, does not see this part, and the
-kickback_reference deck, with the drivers and the reference buffer attached,
-reads it as 2.8 to 4.6 LSB per decision.
+the last decisions of a +-15/32 V input by about 2 LSB. The kickback deck's
+part on ideal references does not see this, while its part with the drivers
+and the reference buffer attached reads it as 2.8 to 4.6 LSB per decision.
 
 Results
 -------

@@ -198,12 +198,18 @@ def tree_deck(name, header, netlist):
     return "\n".join([text[0], f".include {header}", f".include {netlist}", *body, ""])
 
 
-def simulate(folder, name, text):
-    """Runs one ngspice deck, returns its output and its CPU time."""
+def simulate(folder, name, text, defines=()):
+    """Runs one ngspice deck, returns its output and its CPU time.
+
+    Each entry of defines is set as a control variable (ngspice -D), which a deck may test with $?name.
+    """
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
+    command = ["ngspice", "-b"]
+    for define in defines:
+        command += ["-D", define]
     before = os.times()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run([*command, deck.name], cwd=folder, capture_output=True, text=True)
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     output = result.stdout + result.stderr
@@ -476,8 +482,10 @@ def characterise(folder, header, netlist, vdd, temperature_c, full=True):
         output, cpu["comparator_noise"] = simulate(folder, "comparator_noise",
                                                    tree_deck("comparator_noise", header, netlist))
         parameters["comparator_noise"] = printed_value(output, "noise_uv") * 1e-6
-        output, cpu["kickback"] = simulate(folder, "kickback", tree_deck("kickback", header, netlist))
-        parameters["kickback"] = printed_value(output, "kickback_lsb") / 1024
+        # the model's kick acts on every decision alike, so it takes the part on ideal references
+        output, cpu["kickback"] = simulate(folder, "kickback", tree_deck("kickback", header, netlist),
+                                           defines=["ideal_only"])
+        parameters["kickback"] = printed_value(output, "kickback_ideal_lsb") / 1024
         output, cpu["comparator_memory"] = simulate(folder, "comparator_memory",
                                                     tree_deck("comparator_memory", header, netlist))
         parameters["memory"] = memory_from_thresholds(

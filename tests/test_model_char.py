@@ -1,7 +1,9 @@
 import math
+import subprocess
 import sys
 import tempfile
 import unittest
+from unittest import mock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
@@ -133,6 +135,29 @@ class Outputs(unittest.TestCase):
         lines = text.splitlines()
         self.assertTrue(lines[0].startswith("comparator offset"))
         self.assertEqual(lines[1:3], [".include /run/header.spice", ".include /run/cells.spice"])
+
+
+    def test_defines_reach_ngspice(self):
+        calls = []
+
+        def fake_run(command, **options):
+            calls.append(command)
+            return subprocess.CompletedProcess(command, 0, "kickback_ideal_lsb = 0.014\n", "")
+
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(model_char.subprocess, "run", fake_run):
+            output, _ = model_char.simulate(folder, "kickback", "kickback\n.end\n", defines=["ideal_only"])
+            model_char.simulate(folder, "plain", "plain\n.end\n")
+        self.assertEqual(calls[0], ["ngspice", "-b", "-D", "ideal_only", "kickback.sp"])
+        self.assertEqual(calls[1], ["ngspice", "-b", "plain.sp"])
+        self.assertEqual(model_char.printed_value(output, "kickback_ideal_lsb"), 0.014)
+
+    def test_failed_run_raises(self):
+        def fake_run(command, **options):
+            return subprocess.CompletedProcess(command, 1, "", "Error: no such vector\n")
+
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(model_char.subprocess, "run", fake_run):
+            with self.assertRaises(model_char.SimulationError):
+                model_char.simulate(folder, "kickback", "kickback\n.end\n", defines=["ideal_only"])
 
 
 class Memory(unittest.TestCase):
