@@ -14,31 +14,28 @@ comparator kickback on the sampled top plates, with ideal references and through
 * bias generator as in the macro. Groups 9 to 5 of the heavy side sit on VSS and every other group on
 * its reference, the state of the last decisions of a +-15/32 V input, and the inputs are sampled
 * near the 0.57 V that the plates reach there. Group 4 drops on the side that sends decision 1 against
-* the sampled sign. Over the same windows this part also prints the largest excursions of VREF1, of
-* the plates' common mode and of the drops across group 9's VREF1 switch and pull-down, and counts
-* the decisions that went against the sampled input.
+* the sampled sign. The four cases run as frames of one transient, since the operating point of the
+* reference buffer costs as much as a frame. Over the same windows this part also prints the largest
+* excursions of VREF1, of the plates' common mode and of the drops across group 9's VREF1 switch and
+* pull-down, and counts the decisions that went against the sampled input.
 *
 * kickback_lsb is the worse of the two parts, since the plates in the macro see the reference path.
 * Run with -D ideal_only, the deck stops after part 1.
 .include cells/ref_buffer.spice
 
-.param path=0 vcm=0.8 vdiff=0.9765625m dropp=0 dropn=0 heavyp=1 heavyn=0
+.param path=0 vcm=0.8 vdiff=0.9765625m dropp=0 dropn=0
 
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 
-* comparator and array ahead of the parts, so a mismatch sample draws the same devices in both
+* comparator and array, common to both parts
 xdut topp topn clk outp outn vdd 0 comparator
 xarray topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 0 cdac_array
 
 * inputs from 1 kohm
-vinp sinp 0 {vcm + vdiff/2}
-vinn sinn 0 {vcm - vdiff/2}
 rinp sinp inp 1k
 rinn sinn inn 1k
 
-* sampling from 16.7 ns to 50 ns, the edge of the bit clock that starts decision 1
-vsample samplein 0 pulse(0 {vdd} 16.667n 100p 100p 33.233n 1)
 rsample samplein sample 200
 xswp inp topp sample pd vdd 0 bootstrap_switch
 xswn inn topn sample pd vdd 0 bootstrap_switch
@@ -63,6 +60,12 @@ xlnp yn outn vddc vddc sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=2.92u
 
 .if (path == 0)
 
+vinp sinp 0 {vcm + vdiff/2}
+vinn sinn 0 {vcm - vdiff/2}
+
+* sampling for one cycle, up to the edge of the bit clock that starts decision 1
+vsample samplein 0 pulse(0 {vdd} 0 100p 100p 16.567n 1)
+
 vpd pdin 0 0
 rpd pdin pd 200
 
@@ -74,7 +77,7 @@ vref3 ref3 0 0.15
 vref4 ref4 0 0.075
 rbp9 ref1 bp9 50
 rbp8 ref1 bp8 50
-vgp7 gp7 0 pwl(0 0.6 51n 0.6 51.1n {0.6 - 0.6*dropp} 67n {0.6 - 0.6*dropp} 67.1n 0.6)
+vgp7 gp7 0 pwl(0 0.6 17.667n 0.6 17.767n {0.6 - 0.6*dropp} 33.667n {0.6 - 0.6*dropp} 33.767n 0.6)
 rbp7 gp7 bp7 50
 rbp6 ref1 bp6 50
 rbp5 ref1 bp5 50
@@ -84,7 +87,7 @@ rbp2 ref3 bp2 50
 rbp1 ref4 bp1 50
 rbn9 ref1 bn9 50
 rbn8 ref1 bn8 50
-vgn7 gn7 0 pwl(0 0.6 51n 0.6 51.1n {0.6 - 0.6*dropn} 67n {0.6 - 0.6*dropn} 67.1n 0.6)
+vgn7 gn7 0 pwl(0 0.6 17.667n 0.6 17.767n {0.6 - 0.6*dropn} 33.667n {0.6 - 0.6*dropn} 33.767n 0.6)
 rbn7 gn7 bn7 50
 rbn6 ref1 bn6 50
 rbn5 ref1 bn5 50
@@ -111,19 +114,32 @@ rrefin refin vrefin 1k
 xref vrefin iopamp ifollow pd pdh vref1 vref2p vref3p vref4p vref2n vref3n vref4n vdd vdda 0 ref_buffer
 xwvref1 vref1 0 cparasitic c=50f
 
-* switch controls from 200 ohm, high for VSS
-vswp9 swp9in 0 {vdd*heavyp}
-vswp8 swp8in 0 {vdd*heavyp}
-vswp7 swp7in 0 {vdd*heavyp}
-vswp6 swp6in 0 {vdd*heavyp}
-vswp5 swp5in 0 {vdd*heavyp}
-vswp4 swp4in 0 pwl(0 0 50.8n 0 50.9n {vdd*dropp} 67.467n {vdd*dropp} 67.567n 0)
-vswn9 swn9in 0 {vdd*heavyn}
-vswn8 swn8in 0 {vdd*heavyn}
-vswn7 swn7in 0 {vdd*heavyn}
-vswn6 swn6in 0 {vdd*heavyn}
-vswn5 swn5in 0 {vdd*heavyn}
-vswn4 swn4in 0 pwl(0 0 50.8n 0 50.9n {vdd*dropn} 67.467n {vdd*dropn} 67.567n 0)
+* four frames of four cycles: sampling, decision 1 against the sampled sign with group 4 dropped,
+* decisions 2 and 3; frames 0 and 1 have side P heavy, frames 2 and 3 side N, and the inputs are
+* +0.25, -1, -0.25 and +1 LSB
+.param lsb=0.9765625m d0={0.25*lsb} d1={-lsb} d2={-0.25*lsb} d3={lsb}
+vinp sinp 0 pwl(0 {vcm + d0/2} 66.667n {vcm + d0/2} 66.767n {vcm + d1/2} 133.333n {vcm + d1/2}
++ 133.433n {vcm + d2/2} 200n {vcm + d2/2} 200.1n {vcm + d3/2})
+vinn sinn 0 pwl(0 {vcm - d0/2} 66.667n {vcm - d0/2} 66.767n {vcm - d1/2} 133.333n {vcm - d1/2}
++ 133.433n {vcm - d2/2} 200n {vcm - d2/2} 200.1n {vcm - d3/2})
+vsample samplein 0 pulse(0 {vdd} 0 100p 100p 16.567n 66.667n)
+
+* switch controls from 200 ohm, high for VSS; the heavy side changes once decision 3 of frame 1
+* has been taken
+vswp9 swp9in 0 pwl(0 {vdd} 131.333n {vdd} 131.433n 0)
+vswp8 swp8in 0 pwl(0 {vdd} 131.333n {vdd} 131.433n 0)
+vswp7 swp7in 0 pwl(0 {vdd} 131.333n {vdd} 131.433n 0)
+vswp6 swp6in 0 pwl(0 {vdd} 131.333n {vdd} 131.433n 0)
+vswp5 swp5in 0 pwl(0 {vdd} 131.333n {vdd} 131.433n 0)
+vswp4 swp4in 0 pwl(0 0 17.467n 0 17.567n {vdd} 34.133n {vdd} 34.233n 0
++ 217.467n 0 217.567n {vdd} 234.133n {vdd} 234.233n 0)
+vswn9 swn9in 0 pwl(0 0 131.333n 0 131.433n {vdd})
+vswn8 swn8in 0 pwl(0 0 131.333n 0 131.433n {vdd})
+vswn7 swn7in 0 pwl(0 0 131.333n 0 131.433n {vdd})
+vswn6 swn6in 0 pwl(0 0 131.333n 0 131.433n {vdd})
+vswn5 swn5in 0 pwl(0 0 131.333n 0 131.433n {vdd})
+vswn4 swn4in 0 pwl(0 0 84.133n 0 84.233n {vdd} 100.8n {vdd} 100.9n 0
++ 150.8n 0 150.9n {vdd} 167.467n {vdd} 167.567n 0)
 rswp9 swp9in swp9 200
 rswp8 swp8in swp8 200
 rswp7 swp7in swp7 200
@@ -182,14 +198,14 @@ foreach cm 0.8 0.5
         end
         reset
         save v(topp) v(topn) v(clk) v(xdut.lp) v(xdut.ln) v(vdd)
-        tran 50p 110n
+        tran 0.1n 77n
 
         let vd = v(topp) - v(topn)
         let latch = v(xdut.lp) + v(xdut.ln)
         let half = v(vdd)[0]/2
 
         * decision 1 after SAMPLE falls is the previous one, which must take the sign of the dropped group
-        meas tran clk1 when v(clk)=$&half rise=1 td=51n
+        meas tran clk1 when v(clk)=$&half rise=1 td=17.667n
         meas tran trip1 when latch=$&half rise=1 td=$&clk1
         let settled = trip1 + 1n
         meas tran lp1 find v(xdut.lp) at=$&settled
@@ -204,7 +220,7 @@ foreach cm 0.8 0.5
         let hold = 0
         let k = 2
         while k < 5
-          meas tran clkk when v(clk)=$&half rise=$&k td=51n
+          meas tran clkk when v(clk)=$&half rise=$&k td=17.667n
           meas tran vdstart find vd at=$&clkk
           let before = clkk - 0.3n
           meas tran vdbefore find vd at=$&before
@@ -261,141 +277,134 @@ let switch_worst = 0
 let pull_worst = 0
 let wrong = 0
 
-* each heavy side takes inputs of both signs and sizes, 4 runs in all
-foreach heavy 1 -1
-  foreach size 0.244140625m -0.9765625m
-    let diffv = $heavy * $size
-    set diff = "$&diffv"
-    alterparam path = 1
-    alterparam vcm = 0.57
-    if $heavy > 0
-      alterparam heavyp = 1
-      alterparam heavyn = 0
-    else
-      alterparam heavyp = 0
-      alterparam heavyn = 1
-    end
-    * decision 1 goes against the sampled sign, decision 3 follows decision 2
-    if $diff > 0
-      alterparam dropp = 1
-      alterparam dropn = 0
-      let sign = 1
-    else
-      alterparam dropp = 0
-      alterparam dropn = 1
-      let sign = -1
-    end
-    alterparam vdiff = $diff
-    reset
-    save v(topp) v(topn) v(clk) v(xdut.lp) v(xdut.ln) v(vdd) v(vref1) v(bp9) v(bn9)
-    tran 0.1n 96n
+alterparam path = 1
+alterparam vcm = 0.57
+reset
+save v(topp) v(topn) v(clk) v(xdut.lp) v(xdut.ln) v(vdd) v(vref1) v(bp9) v(bn9)
+tran 0.1n 267n
 
-    let vd = v(topp) - v(topn)
-    let vc = (v(topp) + v(topn))/2
-    let latch = v(xdut.lp) + v(xdut.ln)
-    let half = v(vdd)[0]/2
+let vd = v(topp) - v(topn)
+let vc = (v(topp) + v(topn))/2
+let latch = v(xdut.lp) + v(xdut.ln)
+let half = v(vdd)[0]/2
 
-    * group 9 of the light side on VREF1 and of the heavy side on VSS
-    if $heavy > 0
-      let onref = v(bn9) - v(vref1)
-      let onvss = v(bp9)
-    else
-      let onref = v(bp9) - v(vref1)
-      let onvss = v(bn9)
-    end
-
-    meas tran vref1_quiet find v(vref1) at=50n
-    if vref1_quiet < 0.5 or vref1_quiet > 0.7
-      echo "heavy $heavy diff $diff: VREF1 at $&vref1_quiet V, the reference buffer did not start"
-      quit 1
-    end
-
-    meas tran clk1 when v(clk)=$&half rise=1 td=51n
-    meas tran trip1 when latch=$&half rise=1 td=$&clk1
-    let settled = trip1 + 1n
-    meas tran lp1 find v(xdut.lp) at=$&settled
-    meas tran ln1 find v(xdut.ln) at=$&settled
-    if (lp1 - ln1) * sign > 0
-      echo "heavy $heavy diff $diff: decision 1 did not take the dropped group's sign"
-      quit 1
-    end
-
-    * excursions from the clock edge to the latch trip, decisions 2 and 3
-    let kick = 0
-    let vrefkick = 0
-    let cmkick = 0
-    let switchkick = 0
-    let pullkick = 0
-    let against = 0
-    let k = 2
-    while k < 4
-      meas tran clkk when v(clk)=$&half rise=$&k td=51n
-      meas tran tripk when latch=$&half rise=1 td=$&clkk
-      meas tran vdstart find vd at=$&clkk
-      meas tran vcstart find vc at=$&clkk
-      meas tran vrstart find v(vref1) at=$&clkk
-      meas tran swstart find onref at=$&clkk
-      meas tran pdstart find onvss at=$&clkk
-      let excursion = abs(vd - vdstart)
-      let cmexcursion = abs(vc - vcstart)
-      let vrexcursion = abs(v(vref1) - vrstart)
-      let swexcursion = abs(onref - swstart)
-      let pdexcursion = abs(onvss - pdstart)
-      meas tran peak max excursion from=$&clkk to=$&tripk
-      meas tran cmpeak max cmexcursion from=$&clkk to=$&tripk
-      meas tran vrpeak max vrexcursion from=$&clkk to=$&tripk
-      meas tran swpeak max swexcursion from=$&clkk to=$&tripk
-      meas tran pdpeak max pdexcursion from=$&clkk to=$&tripk
-      let decided = tripk + 1n
-      meas tran lpk find v(xdut.lp) at=$&decided
-      meas tran lnk find v(xdut.ln) at=$&decided
-      if (lpk - lnk) * sign < 0
-        let against = against + 1
-      end
-      if peak/lsb > kick
-        let kick = peak/lsb
-      end
-      if vrpeak > vrefkick
-        let vrefkick = vrpeak
-      end
-      if cmpeak > cmkick
-        let cmkick = cmpeak
-      end
-      if swpeak > switchkick
-        let switchkick = swpeak
-      end
-      if pdpeak > pullkick
-        let pullkick = pdpeak
-      end
-      let k = k + 1
-    end
-    echo "heavy $heavy diff $diff: kickback $&kick LSB, VREF1 $&vrefkick V, decisions against the input $&against"
-    set kv = "$&kick"
-    set rv = "$&vrefkick"
-    set cv = "$&cmkick"
-    set sv = "$&switchkick"
-    set pv = "$&pullkick"
-    set av = "$&against"
-    setplot const
-    if $kv > kick_worst
-      let kick_worst = $kv
-    end
-    if $rv > vref_worst
-      let vref_worst = $rv
-    end
-    if $cv > cm_worst
-      let cm_worst = $cv
-    end
-    if $sv > switch_worst
-      let switch_worst = $sv
-    end
-    if $pv > pull_worst
-      let pull_worst = $pv
-    end
-    let wrong = wrong + $av
-    destroy all
-  end
+meas tran vref1_quiet find v(vref1) at=16.667n
+if vref1_quiet < 0.5 or vref1_quiet > 0.7
+  echo "VREF1 at $&vref1_quiet V, the reference buffer did not start"
+  quit 1
 end
+
+* frames: heavy side, input in LSB
+let heavies = vector(4)
+let heavies[0] = 1
+let heavies[1] = 1
+let heavies[2] = -1
+let heavies[3] = -1
+let sizes = vector(4)
+let sizes[0] = 0.25
+let sizes[1] = -1
+let sizes[2] = -0.25
+let sizes[3] = 1
+
+let f = 0
+while f < 4
+  let heavy = heavies[f]
+  let sign = 1
+  if sizes[f] < 0
+    let sign = -1
+  end
+  let diff = sizes[f]*lsb
+  let from = f*66.667n + 17.667n
+
+  * group 9 of the light side on VREF1 and of the heavy side on VSS
+  if heavy > 0
+    let onref = v(bn9) - v(vref1)
+    let onvss = v(bp9)
+  else
+    let onref = v(bp9) - v(vref1)
+    let onvss = v(bn9)
+  end
+
+  * decision 1 goes against the sampled sign, decision 3 follows decision 2
+  meas tran clk1 when v(clk)=$&half rise=1 td=$&from
+  meas tran trip1 when latch=$&half rise=1 td=$&clk1
+  let settled = trip1 + 1n
+  meas tran lp1 find v(xdut.lp) at=$&settled
+  meas tran ln1 find v(xdut.ln) at=$&settled
+  if (lp1 - ln1) * sign > 0
+    echo "heavy $&heavy diff $&diff: decision 1 did not take the dropped group's sign"
+    quit 1
+  end
+
+  * excursions from the clock edge to the latch trip, decisions 2 and 3
+  let kick = 0
+  let vrefkick = 0
+  let cmkick = 0
+  let switchkick = 0
+  let pullkick = 0
+  let against = 0
+  let k = 2
+  while k < 4
+    meas tran clkk when v(clk)=$&half rise=$&k td=$&from
+    meas tran tripk when latch=$&half rise=1 td=$&clkk
+    meas tran vdstart find vd at=$&clkk
+    meas tran vcstart find vc at=$&clkk
+    meas tran vrstart find v(vref1) at=$&clkk
+    meas tran swstart find onref at=$&clkk
+    meas tran pdstart find onvss at=$&clkk
+    let excursion = abs(vd - vdstart)
+    let cmexcursion = abs(vc - vcstart)
+    let vrexcursion = abs(v(vref1) - vrstart)
+    let swexcursion = abs(onref - swstart)
+    let pdexcursion = abs(onvss - pdstart)
+    meas tran peak max excursion from=$&clkk to=$&tripk
+    meas tran cmpeak max cmexcursion from=$&clkk to=$&tripk
+    meas tran vrpeak max vrexcursion from=$&clkk to=$&tripk
+    meas tran swpeak max swexcursion from=$&clkk to=$&tripk
+    meas tran pdpeak max pdexcursion from=$&clkk to=$&tripk
+    let decided = tripk + 1n
+    meas tran lpk find v(xdut.lp) at=$&decided
+    meas tran lnk find v(xdut.ln) at=$&decided
+    if (lpk - lnk) * sign < 0
+      let against = against + 1
+    end
+    if peak/lsb > kick
+      let kick = peak/lsb
+    end
+    if vrpeak > vrefkick
+      let vrefkick = vrpeak
+    end
+    if cmpeak > cmkick
+      let cmkick = cmpeak
+    end
+    if swpeak > switchkick
+      let switchkick = swpeak
+    end
+    if pdpeak > pullkick
+      let pullkick = pdpeak
+    end
+    let k = k + 1
+  end
+  echo "heavy $&heavy diff $&diff: kickback $&kick LSB, VREF1 $&vrefkick V, decisions against the input $&against"
+  if kick > kick_worst
+    let kick_worst = kick
+  end
+  if vrefkick > vref_worst
+    let vref_worst = vrefkick
+  end
+  if cmkick > cm_worst
+    let cm_worst = cmkick
+  end
+  if switchkick > switch_worst
+    let switch_worst = switchkick
+  end
+  if pullkick > pull_worst
+    let pull_worst = pullkick
+  end
+  let wrong = wrong + against
+  let f = f + 1
+end
+setplot const
 
 let kickback_reference_lsb = kick_worst
 let kick_vref1_mv = vref_worst*1e3
