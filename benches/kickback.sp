@@ -198,7 +198,7 @@ foreach cm 0.8 0.5
         end
         reset
         save v(topp) v(topn) v(clk) v(xdut.lp) v(xdut.ln) v(vdd)
-        tran 0.1n 77n
+        tran 50p 77n
 
         let vd = v(topp) - v(topn)
         let latch = v(xdut.lp) + v(xdut.ln)
