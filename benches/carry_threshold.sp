@@ -11,8 +11,8 @@ comparator threshold in place in the states that set the major carries
 * the switch lines take the static state of one or more decisions, one a cycle, and every group
 * returns to its reference once the last decision is held. The preamplifier's differential output at
 * the latch trip is linear in the plate difference over several LSB, so a line through the two points
-* nearest the turn gives the threshold. In a new carry the first point and the slope of the same
-* state in the last carry give the first estimate. A threshold stands only once decisions at about
+* nearest the turn, taken where that output makes the decisions turn, gives the threshold. In a new
+* carry the first point and the slope of the same state in the last carry give the first estimate. A threshold stands only once decisions at about
 * 0.1 LSB on either side of it (at most 0.15 LSB away) have gone each way. A line that misses the
 * bracket of the decisions by more than 0.1 LSB is dropped and the state is bisected.
 *
@@ -203,6 +203,7 @@ let confirmed = 0*vector(3)
 let nearest = 0*vector(3)
 let fitted = 0*vector(3)
 let slopes = 0*vector(3)
+let turns = 0*vector(3)
 let scale = 1.06
 let worst = 0
 let worstcarry = 0
@@ -240,21 +241,45 @@ while c < 6
     let upper[s] = 1e9
     let ilower[s] = -1
     let iupper[s] = -1
+    let lowoutput = -1e9
+    let highoutput = 1e9
     let i = 0
     while i < n
       let p = plates[base + i]
+      let u = outputs[base + i]
       if decisions[base + i] > 0.5
         if p < upper[s]
           let upper[s] = p
           let iupper[s] = i
+        end
+        if u < highoutput
+          let highoutput = u
         end
       else
         if p > lower[s]
           let lower[s] = p
           let ilower[s] = i
         end
+        if u > lowoutput
+          let lowoutput = u
+        end
       end
       let i = i + 1
+    end
+
+    * the preamplifier output at which the decision turns: near zero, but the latch adds its own part
+    * (about -1 mV at ss_cold), so it is kept between the highest output decided low and the lowest
+    * decided high, starting from the same state's value in the last carry
+    if turns[s] < lowoutput or turns[s] > highoutput
+      if lowoutput > -1e8 and highoutput < 1e8
+        let turns[s] = (lowoutput + highoutput)/2
+      else
+        if turns[s] < lowoutput
+          let turns[s] = lowoutput
+        else
+          let turns[s] = highoutput
+        end
+      end
     end
     if lower[s] >= upper[s]
       let t = carries[c]
@@ -303,7 +328,7 @@ while c < 6
       let ua = outputs[base + ia]
       let ub = outputs[base + ib]
       if abs(pb - pa) > 0.02 and (ub - ua)/(pb - pa) > 0
-        let estimate[s] = pa - ua*(pb - pa)/(ub - ua)
+        let estimate[s] = pa + (turns[s] - ua)*(pb - pa)/(ub - ua)
         let slopes[s] = (ub - ua)/(pb - pa)
         let fitted[s] = 1
       end
@@ -313,7 +338,7 @@ while c < 6
       if iupper[s] ge 0
         let ia = iupper[s]
       end
-      let estimate[s] = plates[base + ia] - outputs[base + ia]/slopes[s]
+      let estimate[s] = plates[base + ia] + (turns[s] - outputs[base + ia])/slopes[s]
       let fitted[s] = 1
     end
 
@@ -558,7 +583,7 @@ while c < 6
   stop when time > $&pause
   resume
   let reached = time[length(time) - 1]
-  if reached < pause
+  if reached < pause - 1n
     echo "error: the transient ended at $&reached s, before the frame's end"
     quit 1
   end

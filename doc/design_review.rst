@@ -195,11 +195,12 @@ covers the finding, and says where that does not exist yet.
      - kickback at every corner and kickback_mismatch (10 samples at tt) in
        CI. make kickback_dummies runs a patched copy with the dummies' gates
        on VSS, recorded in the review runs (0.049 against 0.014 LSB at tt).
-       The kickback_reference row takes the same excursion with the bottom
-       plates on the cdac_drivers and the reference buffer, where the
-       comparator's common-mode kick returns through VREF1 onto the side
-       still on it. It reads 2.8 to 4.6 LSB and stands unmet in the pending
-       list with three attempts (doc/failures.rst).
+       The same deck takes the excursion with the bottom plates on the
+       cdac_drivers and the reference buffer too, where the comparator's
+       common-mode kick returns through VREF1 onto the side still on it, and
+       kickback_lsb is the worse of the two parts. That part reads 2.8 to
+       4.5 LSB and stands unmet in the pending list with three attempts
+       (Design failures, Kickback through the reference path).
    * - 17
      - The switch stress row read device voltages at one instant, 0.4 ns
        before SAMPLE fell, and left out most drain-source voltages. Over the

@@ -317,9 +317,10 @@ Noise estimate referred through the source pole
 
 Kickback through the reference path
    With the bottom plates on the real cdac_drivers and reference buffer
-   (kickback_reference, extracted comparator and array, schematic drivers and
-   buffer), groups 9 to 5 of one side on VSS and the plates near 0.57 V, the
-   plates move apart by 3.80, 2.78 and 4.58 LSB at tt, ss_cold and ff_hot
+   (kickback_reference, since folded into kickback as its second part,
+   extracted comparator and array, schematic drivers and buffer), groups 9
+   to 5 of one side on VSS and the plates near 0.57 V, the plates move
+   apart by 3.80, 2.78 and 4.58 LSB at tt, ss_cold and ff_hot
    between the comparator clock and the latch trip, against 0.25 LSB, and
    every 1 LSB input of the sign against the heavy side is decided wrong. The
    kickback deck on ideal references reads 0.014 LSB. The comparator's input
@@ -497,3 +498,29 @@ PD level shifter powered up enabled at ff_hot
    (cu=6u), while the cdac_driver's shifters keep 2 um. PDH then sits at
    VDDA when VDDA is up at ss_cold and ff_hot (1 us ramps), and the bias
    start-up is unchanged (0.139 to 0.171 us).
+
+Carry-threshold frames sampled over the returning groups
+   A first carry_threshold deck raised SAMPLE at the bit clock edge and
+   returned the last state's groups 0.8 ns later, with 7.6 ns of tracking.
+   The plates then kept about 4 LSB of that step, which depends on the last
+   state, so an input aimed from one frame landed up to 4 LSB off and the
+   first carry took 13 frames at tt. The groups now return once the last
+   decision is held, 1.5 ns before the frame ends, and SAMPLE stays high for
+   a whole cycle (two where the input moves by more than 8 LSB), so an input
+   lands within about 0.05 LSB of its aim.
+
+Preamplifier zero taken for the decision threshold
+   At ss_cold the latch turns at a preamplifier output of about -1 mV, not
+   at zero, so the zero of the line lay up to 0.13 LSB outside the bracket
+   of the decisions and one state needed five frames. A state whose line
+   missed the bracket was bisected from the bracket's middle, which put the
+   T(640) decision-3 threshold at -0.889 LSB against -0.780 LSB at tt. The
+   deck now takes the output at which the decisions turn, kept between the
+   highest output decided low and the lowest decided high, and bisects only
+   where the line misses the bracket by more than 0.1 LSB.
+
+Coarser steps on ideal references
+   With 0.1 ns steps instead of 50 ps, the kickback deck's part on ideal
+   references took 43 s instead of 58 s at tt with its figure within 1.1%,
+   but read 0.0129 LSB at ss_cold against 0.0161 LSB, because the peak
+   excursion fell between time points. The part keeps 50 ps steps.
