@@ -268,18 +268,17 @@ while c < 6
     end
 
     * the preamplifier output at which the decision turns: near zero, but the latch adds its own part
-    * (about -1 mV at ss_cold), so it is kept between the highest output decided low and the lowest
-    * decided high, starting from the same state's value in the last carry
-    if turns[s] < lowoutput or turns[s] > highoutput
-      if lowoutput > -1e8 and highoutput < 1e8
-        let turns[s] = (lowoutput + highoutput)/2
-      else
-        if turns[s] < lowoutput
-          let turns[s] = lowoutput
-        else
-          let turns[s] = highoutput
-        end
+    * (up to about 1.5 mV at ss_cold), so it is moved into the range between the highest output decided
+    * low and the lowest decided high, starting from the same state's value in the last carry
+    if lowoutput < highoutput
+      if turns[s] < lowoutput
+        let turns[s] = lowoutput
       end
+      if turns[s] > highoutput
+        let turns[s] = highoutput
+      end
+    else
+      let turns[s] = (lowoutput + highoutput)/2
     end
     if lower[s] >= upper[s]
       let t = carries[c]
