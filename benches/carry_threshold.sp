@@ -131,8 +131,8 @@ let lag = 0.8n
 let vcm = 0.8
 let window = 0.15
 let aim = 0.1
-let maxpoints = 16
-let maxframes = 14
+let maxpoints = 24
+let maxframes = 20
 
 * with -D bisect the preamplifier is ignored and each state is bisected on its decisions alone to
 * 0.02 LSB, the plain method that the line is checked against
