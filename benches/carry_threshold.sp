@@ -137,11 +137,13 @@ let maxframes = 20
 * with -D bisect the preamplifier is ignored and each state is bisected on its decisions alone to
 * 0.02 LSB, the plain method that the line is checked against
 let bisecting = $?bisect
+let tstop = 4u
 if bisecting
   let window = 0.01
   let aim = 0
   let maxpoints = 30
   let maxframes = 60
+  let tstop = 16u
 end
 
 * carries in the order run, and the decision that sets each
@@ -225,7 +227,7 @@ let half = 0.6
 * pause in the first cycle, before any frame
 stop when time > 1n
 save v(topp) v(topn) v(clk) v(xdut.lp) v(xdut.ln) v(xdut.fp) v(xdut.fn) v(outp) v(outn) v(vdd)
-tran 0.1n 4u 0 0.3n
+tran 0.1n $&tstop 0 0.3n
 
 let half = v(vdd)[0]/2
 let c = 0
