@@ -517,7 +517,10 @@ Preamplifier zero taken for the decision threshold
    T(640) decision-3 threshold at -0.889 LSB against -0.780 LSB at tt. The
    deck now takes the output at which the decisions turn, kept between the
    highest output decided low and the lowest decided high, and bisects only
-   where the line misses the bracket by more than 0.1 LSB.
+   where the line misses the bracket by more than 0.1 LSB. When the last
+   carry's value fell outside that range, taking the middle of the range put
+   the T(128) decision-3 threshold 0.10 LSB low at tt, so the value now moves
+   only to the nearer edge.
 
 Coarser steps on ideal references
    With 0.1 ns steps instead of 50 ps, the kickback deck's part on ideal
