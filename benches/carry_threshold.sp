@@ -282,10 +282,16 @@ while c < 6
     else
       let turns[s] = (lowoutput + highoutput)/2
     end
+    * decisions that cross over by up to 0.02 LSB are taken as the turn itself, since the comparator's
+    * memory of its last decision moves it by about that much
+    let overlap = 0
     if lower[s] >= upper[s]
-      let t = carries[c]
-      echo "error: carry $&t state $&s: decisions do not turn once along the plate"
-      quit 1
+      if lower[s] - upper[s] > 0.02
+        let t = carries[c]
+        echo "error: carry $&t state $&s: decisions do not turn once along the plate"
+        quit 1
+      end
+      let overlap = 1
     end
 
     * line through the points nearest the turn: both sides if seen, else the two closest on one side
@@ -376,6 +382,10 @@ while c < 6
       if iupper[s] ge 0 and estimate[s] >= upper[s]
         let estimate[s] = upper[s] - 0.1
       end
+    end
+
+    if overlap
+      let estimate[s] = (lower[s] + upper[s])/2
     end
 
     let confirmed[s] = 0
