@@ -227,7 +227,13 @@ let half = 0.6
 * pause in the first cycle, before any frame
 stop when time > 1n
 save v(topp) v(topn) v(clk) v(xdut.lp) v(xdut.ln) v(xdut.fp) v(xdut.fn) v(outp) v(outn) v(vdd)
+let reached = 0
 tran 0.1n $&tstop 0 0.3n
+let reached = time[length(time) - 1]
+if reached < 0.9n
+  echo "error: the transient stopped at $&reached s, before the first frame"
+  quit 1
+end
 
 let half = v(vdd)[0]/2
 let c = 0
@@ -592,6 +598,7 @@ while c < 6
   let pause = finish - 0.2n
   delete all
   stop when time > $&pause
+  let reached = 0
   resume
   let reached = time[length(time) - 1]
   if reached < pause - 1n

@@ -17,7 +17,8 @@ comparator kickback on the sampled top plates, with ideal references and through
 * the sampled sign. The four cases run as frames of one transient, since the operating point of the
 * reference buffer costs as much as a frame. Over the same windows this part also prints the largest
 * excursions of VREF1, of the plates' common mode and of the drops across group 9's VREF1 switch and
-* pull-down, and counts the decisions that went against the sampled input.
+* pull-down, and counts the decisions that went against the sampled input and the frames whose
+* decision 1 kept the sampled sign in spite of the dropped group.
 *
 * kickback_lsb is the worse of the two parts, since the plates in the macro see the reference path.
 * Run with -D ideal_only, the deck stops after part 1.
@@ -198,7 +199,13 @@ foreach cm 0.8 0.5
         end
         reset
         save v(topp) v(topn) v(clk) v(xdut.lp) v(xdut.ln) v(vdd)
+        let reached = 0
         tran 50p 77n
+        let reached = time[length(time) - 1]
+        if reached < 76.9n
+          echo "error: cm $cm diff $diff: the transient stopped at $&reached s"
+          quit 1
+        end
 
         let vd = v(topp) - v(topn)
         let latch = v(xdut.lp) + v(xdut.ln)
@@ -276,12 +283,19 @@ let cm_worst = 0
 let switch_worst = 0
 let pull_worst = 0
 let wrong = 0
+let first_kept = 0
 
 alterparam path = 1
 alterparam vcm = 0.57
 reset
 save v(topp) v(topn) v(clk) v(xdut.lp) v(xdut.ln) v(vdd) v(vref1) v(bp9) v(bn9)
+let reached = 0
 tran 0.1n 267n
+let reached = time[length(time) - 1]
+if reached < 266.9n
+  echo "error: the reference-path transient stopped at $&reached s"
+  quit 1
+end
 
 let vd = v(topp) - v(topn)
 let vc = (v(topp) + v(topn))/2
@@ -331,9 +345,10 @@ while f < 4
   let settled = trip1 + 1n
   meas tran lp1 find v(xdut.lp) at=$&settled
   meas tran ln1 find v(xdut.ln) at=$&settled
+  * a mismatch sample's offset can outweigh the 8 LSB of group 4, so such a frame is counted, not refused
   if (lp1 - ln1) * sign > 0
     echo "heavy $&heavy diff $&diff: decision 1 did not take the dropped group's sign"
-    quit 1
+    let first_kept = first_kept + 1
   end
 
   * excursions from the clock edge to the latch trip, decisions 2 and 3
@@ -412,7 +427,9 @@ let kick_common_mode_mv = cm_worst*1e3
 let kick_switch_mv = switch_worst*1e3
 let kick_pulldown_mv = pull_worst*1e3
 let kick_wrong_decisions = wrong
+let kick_first_kept_sign = first_kept
 print kickback_reference_lsb kick_vref1_mv kick_common_mode_mv kick_switch_mv kick_pulldown_mv kick_wrong_decisions
+print kick_first_kept_sign
 
 let kickback_lsb = kickback_ideal_lsb
 if kickback_reference_lsb > kickback_lsb
