@@ -527,3 +527,17 @@ Coarser steps on ideal references
    references took 43 s instead of 58 s at tt with its figure within 1.1%,
    but read 0.0129 LSB at ss_cold against 0.0161 LSB, because the peak
    excursion fell between time points. The part keeps 50 ps steps.
+
+Reference path without a first time point in a mismatch sample
+   With the reference path in kickback, mismatch sample 7 of
+   kickback_mismatch at tt gets no transient for that part. Gmin and source
+   stepping fail, and the transient stops at its first time point on the
+   deep-n-well diode of the P sampling switch's isolation box (xswp.xiso),
+   the node of finding 28 of the design review. The top plates held at
+   0.6 V instead of 0.57 V, a .nodeset in place of the .ic, gmin of 1e-11,
+   and 300 to 500 operating-point iterations with 50 to 100 gmin and source
+   steps all ended the same way. The part now stops with an error instead of
+   printing zeros, so the row reads as not measured until that well has a
+   defined path. In sample 9 the comparator's offset kept decision 1 on the
+   sampled sign against the 8 LSB of group 4, which the part now counts
+   (kick_first_kept_sign) instead of refusing the run.
