@@ -51,13 +51,18 @@ CROSSINGS := ss_hot_low,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES := bootstrap_tracking cdac_settling cdac_span kickback comparator_decision comparator_memory \
 	opamp_loop ref_settling bias_startup
 
-.PHONY: dc_codes_second dc_codes_mismatch crossings supply_order vdda_late stress kickback_dummies pd_edge_sweep kickback_reference
+.PHONY: dc_codes_second dc_codes_mismatch carries crossings supply_order vdda_late stress kickback_dummies pd_edge_sweep kickback_reference
 
 dc_codes_second: all
 	@signoff sim $(SWEEPS) dc_codes_second --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/dc_codes_second
 
 dc_codes_mismatch: all
 	@signoff sim $(SWEEPS) dc_codes --corner tt --samples 3 -j 4 --out build/signoff/dc_codes_mismatch
+
+# conversions across T(256), T(512) and T(768), three decks a corner
+CARRY_CORNERS := tt,ss_cold,ff_hot
+carries: all
+	@signoff sim $(SWEEPS) carries_256 carries_512 carries_768 --corner $(CARRY_CORNERS) -j 2 --out build/signoff/carries
 
 crossings: all
 	@signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/signoff/crossings

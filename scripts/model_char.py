@@ -190,12 +190,18 @@ def weight_deck(header, netlist, vdd, clocked=True):
 
 def tree_deck(name, header, netlist):
     """A bench deck of the project as it stands, with the corner's header and netlist included."""
-    text = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    if not text:
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    if not text.strip():
         raise ValueError(f"benches/{name}.sp is empty")
+    return corner_deck(text, header, netlist)
+
+
+def corner_deck(text, header, netlist):
+    """A deck's text with the corner's header and netlist included and its own includes made absolute."""
+    lines = text.splitlines()
     body = [re.sub(r"^\.include\s+(?!/)(\S+)", lambda m: f".include {ROOT / m.group(1)}", line)
-            for line in text[1:]]
-    return "\n".join([text[0], f".include {header}", f".include {netlist}", *body, ""])
+            for line in lines[1:]]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, ""])
 
 
 def simulate(folder, name, text):
