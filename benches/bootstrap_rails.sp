@@ -35,22 +35,22 @@ xarray topp topn ref1 ref1 ref1 ref1 ref1 ref1 ref2 ref3 ref4 ref1 ref1 ref1 ref
 .control
 save v(vdd) v(sample) v(pd) v(vinp) v(vinn) v(topp) v(topn)
 + v(xswitchp.pdb) v(xswitchp.offb) v(xswitchp.mid) v(xswitchp.on) v(xswitchp.cbt) v(xswitchp.cbb)
-+ v(xswitchp.gate) v(xswitchp.ng) v(xswitchp.pg) v(xswitchp.gs) v(xswitchp.gl)
++ v(xswitchp.gate) v(xswitchp.ng) v(xswitchp.pg) v(xswitchp.gs) v(xswitchp.gl) v(xswitchp.well)
 + v(xswitchn.pdb) v(xswitchn.offb) v(xswitchn.mid) v(xswitchn.on) v(xswitchn.cbt) v(xswitchn.cbb)
-+ v(xswitchn.gate) v(xswitchn.ng) v(xswitchn.pg) v(xswitchn.gs) v(xswitchn.gl)
++ v(xswitchn.gate) v(xswitchn.ng) v(xswitchn.pg) v(xswitchn.gs) v(xswitchn.gl) v(xswitchn.well)
 tran 0.1n 860n
 
 * every node of both switches over the whole run, for the terminal voltages of each device
 write bootstrap_rails.raw
 
 * lowest internal node
-let lowest_p = min(min(min(min(v(xswitchp.pdb), v(xswitchp.offb)), min(v(xswitchp.mid), v(xswitchp.on))), min(min(v(xswitchp.cbt), v(xswitchp.cbb)), min(min(v(xswitchp.gate), v(xswitchp.ng)), v(xswitchp.pg)))), min(v(xswitchp.gs), v(xswitchp.gl)))
-let lowest_n = min(min(min(min(v(xswitchn.pdb), v(xswitchn.offb)), min(v(xswitchn.mid), v(xswitchn.on))), min(min(v(xswitchn.cbt), v(xswitchn.cbb)), min(min(v(xswitchn.gate), v(xswitchn.ng)), v(xswitchn.pg)))), min(v(xswitchn.gs), v(xswitchn.gl)))
+let lowest_p = min(min(min(min(v(xswitchp.pdb), v(xswitchp.offb)), min(v(xswitchp.mid), v(xswitchp.on))), min(min(v(xswitchp.cbt), v(xswitchp.cbb)), min(min(v(xswitchp.gate), v(xswitchp.ng)), v(xswitchp.pg)))), min(min(v(xswitchp.gs), v(xswitchp.gl)), v(xswitchp.well)))
+let lowest_n = min(min(min(min(v(xswitchn.pdb), v(xswitchn.offb)), min(v(xswitchn.mid), v(xswitchn.on))), min(min(v(xswitchn.cbt), v(xswitchn.cbb)), min(min(v(xswitchn.gate), v(xswitchn.ng)), v(xswitchn.pg)))), min(min(v(xswitchn.gs), v(xswitchn.gl)), v(xswitchn.well)))
 let below_vss_mv = max(0, -1000 * min(vecmin(lowest_p), vecmin(lowest_n)))
 
 * highest node that is never boosted
-let highest_p = max(max(max(v(xswitchp.pdb), v(xswitchp.offb)), max(v(xswitchp.mid), v(xswitchp.on))), max(max(v(xswitchp.cbb), v(xswitchp.ng)), max(v(xswitchp.gs), v(xswitchp.gl))))
-let highest_n = max(max(max(v(xswitchn.pdb), v(xswitchn.offb)), max(v(xswitchn.mid), v(xswitchn.on))), max(max(v(xswitchn.cbb), v(xswitchn.ng)), max(v(xswitchn.gs), v(xswitchn.gl))))
+let highest_p = max(max(max(v(xswitchp.pdb), v(xswitchp.offb)), max(v(xswitchp.mid), v(xswitchp.on))), max(max(v(xswitchp.cbb), v(xswitchp.ng)), max(max(v(xswitchp.gs), v(xswitchp.gl)), v(xswitchp.well))))
+let highest_n = max(max(max(v(xswitchn.pdb), v(xswitchn.offb)), max(v(xswitchn.mid), v(xswitchn.on))), max(max(v(xswitchn.cbb), v(xswitchn.ng)), max(max(v(xswitchn.gs), v(xswitchn.gl)), v(xswitchn.well))))
 let above_vdd_mv = max(0, 1000 * max(vecmax(highest_p - v(vdd)), vecmax(highest_n - v(vdd))))
 
 * held differential values 10 ns after SAMPLE falls, against their best-fit line

@@ -22,11 +22,16 @@ xmnl gl gs VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 * boost capacitor, 300 fF, so the gate load takes about a tenth of the boost
 xcb cbt cbb cap_cmim w=14.1u l=14.1u
 
-* main switch: minimum length, in an isolated p-well (nmosi) whose bulk is cbb
-* The bulk follows the input while tracking, which removes the body effect from Ron, and sits on VSS
+* main switch: minimum length, in an isolated p-well (nmosi)
+* The well follows the input while tracking, which removes the body effect from Ron, and sits on VSS
 * while off, so no junction of VIN or VOUT is forward biased during the hold.
-xmsw VIN gate VOUT cbb sg13_lv_nmos w=8u l=0.13u as=1.36p ad=1.36p ps=16.68u pd=16.68u
-xiso cbb VDD VSS isolbox w=6.4u l=4.9u
+* The well is tied to cbb through xrwell and held on VSS by its own xmwh rather than sitting on cbb,
+* because cbb is fought over by xmin and xmcb at turn-on, floats while the boost capacitor drags it at
+* turn-off, and dips 30 mV below VSS, and the well's junctions took every one of those edges.
+xmsw VIN gate VOUT well sg13_lv_nmos w=8u l=0.13u as=1.36p ad=1.36p ps=16.68u pd=16.68u
+xiso well VDD VSS isolbox w=6.4u l=4.9u
+xrwell well cbb VSS rhigh w=0.5u l=8u $ 24 kohm on about 25 fF: the well settles within 5 ns of the 33 ns track and sees cbb's sub-ns edges filtered
+xmwh well gl VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ as xmcb: holds the well within 7 mV of VSS against full-scale input steps, 0.3 um let it go 19 mV below
 
 * charging phase: cbb to VSS, cbt to VDD
 xmcb cbb gl VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
@@ -60,6 +65,7 @@ xmcl VOUT PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xcwg gate VSS cparasitic c=3f
 xcwt cbt VSS cparasitic c=3f
 xcwb cbb VSS cparasitic c=3f
+xcwwell well VSS cparasitic c=1f
 xcwng ng VSS cparasitic c=0.5f
 xcwpg pg VSS cparasitic c=1f
 xcwon on VSS cparasitic c=1f
@@ -71,4 +77,4 @@ xcwgl gl VSS cparasitic c=0.5f
 .ends bootstrap_switch
 
 * held in power-down: VOUT by xmcl, gate by xmg1 and xmg2, ng by xmg2, gs by xms1, gl by xmpl,
-* cbb by xmcb, cbt by xmct, pg by xmpu, offb by xmpb, mid by xmpm, on by xmno, pdb by xmnp
+* cbb by xmcb, well by xmwh, cbt by xmct, pg by xmpu, offb by xmpb, mid by xmpm, on by xmno, pdb by xmnp
