@@ -27,11 +27,11 @@ xcb cbt cbb cap_cmim w=14.1u l=14.1u
 * while off, so no junction of VIN or VOUT is forward biased during the hold.
 * The well is tied to cbb through xrwell and held on VSS by its own xmwh rather than sitting on cbb,
 * because cbb is fought over by xmin and xmcb at turn-on, floats while the boost capacitor drags it at
-* turn-off, and dips 30 mV below VSS, and the well's junctions took every one of those edges.
+* turn-off and dips 30 mV below VSS at ss_cold. The well's junctions took every one of those edges.
 xmsw VIN gate VOUT well sg13_lv_nmos w=8u l=0.13u as=1.36p ad=1.36p ps=16.68u pd=16.68u
 xiso well VDD VSS isolbox w=6.4u l=4.9u
-xrwell well cbb VSS rhigh w=0.5u l=8u $ 24 kohm on about 25 fF: the well settles within 5 ns of the 33 ns track and sees cbb's sub-ns edges filtered
-xmwh well gl VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ as xmcb: holds the well within 7 mV of VSS against full-scale input steps, 0.3 um let it go 19 mV below
+xrwell well cbb VSS rhigh w=0.5u l=8u $ 24 kohm: the well is within 1 mV of cbb 11 ns into the 33 ns track at ss_cold, and cbb's sub-ns edges reach it filtered
+xmwh well gl VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ as xmcb: holds the well within 7 mV of VSS against full-scale input steps, where 0.3 um let it go 19 mV below
 
 * charging phase: cbb to VSS, cbt to VDD
 xmcb cbb gl VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
