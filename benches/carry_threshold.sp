@@ -21,6 +21,7 @@ comparator threshold in place in the states that set the major carries
 * carry_threshold_lsb is the largest change of threshold between the states of one carry, worst of
 * the six carries.
 .include cells/ref_buffer.spice
+.include build/logic/stdcells.spice
 
 .param vcm=0.8
 
@@ -110,7 +111,11 @@ xgn1 clk sample 0 0 sg13_lv_nmos w=0.77u l=0.13u as=0.262p ad=0.262p ps=2.22u pd
 xgn2 clk 0 0 0 sg13_lv_nmos w=0.77u l=0.13u as=0.262p ad=0.262p ps=2.22u pd=2.22u
 xwclk clk 0 cparasitic c=5f
 
-xdut topp topn clk outp outn vdd 0 comparator
+xdut topp topn clk tailen outp outn vdd 0 comparator
+* comparator's tail enable as in the macro: SAMPLE through the kit's inverter and two delay cells
+xsampleinv sampleb sample vddc 0 sg13g2_inv_1
+xtaildly0 tailen0 sampleb vddc 0 sg13g2_dlygate4sd3_1
+xtaildly1 tailen tailen0 vddc 0 sg13g2_dlygate4sd3_1
 
 * the top plates have no DC path before the first sample, so the operating point takes a level for them
 .ic v(topp)={vcm} v(topn)={vcm}

@@ -17,10 +17,12 @@ xswn topn gate inn 0 sg13_lv_nmos w=8u l=0.13u as=1.36p ad=1.36p ps=16.68u pd=16
 xclp topp pd 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xcln topn pd 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
-* comparator in reset, as it is between decisions
+* comparator in reset with its tail off (EN low), as at the sampling instant: the thresholds follow
+* the steps of the array with the pair's charge as it was held, since the charge that the pair draws
+* once its tail conducts is equal on both plates whenever they are balanced
 vclk clk_source 0 0
 rclk clk_source clk 200
-xcomp topp topn clk outp outn vdd 0 comparator
+xcomp topp topn clk 0 outp outn vdd 0 comparator
 
 * bottom plates held on their references while sampling, then side P falls to VSS at 10 ns
 * and side N at 20 ns, each group through about 0.2 ns of source resistance

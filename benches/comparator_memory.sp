@@ -27,7 +27,8 @@ vn sn 0 pwl(0 {vcm - vprev/2} 13n {vcm - vprev/2} 13.1n {vcm - vtest/2})
 rp sp inp 1k
 rn sn inn 1k
 
-xdut inp inn clk outp outn vdd 0 comparator
+* EN high: the tail conducts as it does through a conversion
+xdut inp inn clk vdd outp outn vdd 0 comparator
 
 * register inputs
 xlpn yp outp 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u

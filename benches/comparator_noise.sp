@@ -32,7 +32,8 @@ vin sp cm dc 0 ac 1
 rp sp inp 1k noisy=0
 rn cm inn 1k noisy=0
 
-xdut inp inn clk outp outn vdd 0 comparator
+* EN high: the tail conducts as it does through a conversion
+xdut inp inn clk vdd outp outn vdd 0 comparator
 
 * register inputs
 xlpn yp outp 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u

@@ -30,7 +30,12 @@ vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 
 * comparator and array, common to both parts
-xdut topp topn clk outp outn vdd 0 comparator
+xdut topp topn clk tailen outp outn vdd 0 comparator
+* The tail enable falls as SAMPLE rises and rises 0.7 ns after SAMPLE falls, the earliest edge of the
+* macro's inverter and two delay cells (0.68 ns at ff_hot), from 200 ohm as the other controls. With
+* the kit's cells themselves in the deck, the operating point of the reference path does not converge
+* (gmin and source stepping fail).
+rtailen tailenin tailen 200
 xarray topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 0 cdac_array
 
 * inputs from 1 kohm
@@ -66,6 +71,7 @@ vinn sinn 0 {vcm - vdiff/2}
 
 * sampling for one cycle, up to the edge of the bit clock that starts decision 1
 vsample samplein 0 pulse(0 {vdd} 0 100p 100p 16.567n 1)
+vtailen tailenin 0 pulse({vdd} 0 0 100p 100p 17.267n 1)
 
 vpd pdin 0 0
 rpd pdin pd 200
@@ -124,6 +130,7 @@ vinp sinp 0 pwl(0 {vcm + d0/2} 66.667n {vcm + d0/2} 66.767n {vcm + d1/2} 133.333
 vinn sinn 0 pwl(0 {vcm - d0/2} 66.667n {vcm - d0/2} 66.767n {vcm - d1/2} 133.333n {vcm - d1/2}
 + 133.433n {vcm - d2/2} 200n {vcm - d2/2} 200.1n {vcm - d3/2})
 vsample samplein 0 pulse(0 {vdd} 0 100p 100p 16.567n 66.667n)
+vtailen tailenin 0 pulse({vdd} 0 0 100p 100p 17.267n 66.667n)
 
 * switch controls from 200 ohm, high for VSS; the heavy side changes once decision 3 of frame 1
 * has been taken

@@ -1,12 +1,18 @@
 * comparator
-.subckt comparator INP INN CLK OUTP OUTN VDD VSS
+.subckt comparator INP INN CLK EN OUTP OUTN VDD VSS
 
 * preamplifier
-* The tail conducts whenever the inputs are up, so the input pair's gate charge never changes with the
-* clock. A tail switched by the clock drew about 12.7 mV of common-mode charge from the top plates at
-* each decision, and VREF1 returned it to one side only. Only the integrator nodes are clocked, and the
-* cascodes keep their fall off the pair's drains.
-xtail tail VDD VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ in triode, 50 to 180 uA over the corners and common modes; 3.9 ns decision at 0.5 V and ss_cold
+* The tail conducts through the whole conversion, so the input pair's gate charge never changes with
+* the clock. A tail switched by the clock drew about 12.7 mV of common-mode charge from the top plates
+* at each decision, and VREF1 returned it to one side only. Only the integrator nodes are clocked, and
+* the cascodes keep their fall off the pair's drains.
+* EN is low while the inputs are sampled and rises once the sampling switches are off. A pair that
+* conducts steers its tail current with the input difference, and its input capacitance then falls
+* from 40 to 34 fF (differential) between 0 and 0.3 V, which bent the transfer by about 0.5 LSB and
+* made a cubic term of the held charge. With the tail off at the sampling instant, the held charge is
+* that of the pair off, linear in the input; the charge that the pair draws when the tail turns on is
+* equal on both plates whenever they are balanced, so no threshold moves with it.
+xtail tail EN VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ in triode, 50 to 180 uA over the corners and common modes; 3.9 ns decision at 0.5 V and ss_cold
 * Each input device is two fingers of 5 um, drawn as a cross-coupled quad with the other input.
 xinp1 cn INP tail VSS sg13_lv_nmos w=5u l=0.25u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 2.5 um2 a side, the gate charge that the late fall of cn couples back scales with it
 xinp2 cn INP tail VSS sg13_lv_nmos w=5u l=0.25u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -72,7 +78,8 @@ xholdnp2 OUTN OUTP VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p
 * held in power-down (CLK low):
 * fn, fp by xresetn, xresetp to VDD
 * cn, cp by xcascn, xcascp from fn and fp
-* tail by xtail to VSS, with the input pair off since the top plates are clamped to VSS
+* tail by xtail to VSS (EN is high in power-down), with the input pair off since the top plates are
+* clamped to VSS
 * clkb by xclkbp to VDD
 * sp, sn by xlatchpp, xlatchpn to VDD
 * lp, ln by xresetlp, xresetln to VSS

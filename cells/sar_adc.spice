@@ -19,8 +19,14 @@ xdriverp SWP9 SWP8 SWP7 SWP6 SWP5 SWP4 SWP3 SWP2 SWP1 BP9 BP8 BP7 BP6 BP5 BP4 BP
 xdrivern SWN9 SWN8 SWN7 SWN6 SWN5 SWN4 SWN3 SWN2 SWN1 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1
 + VREF1 VREF2N VREF3N VREF4N VDD VDDA VSS cdac_driver
 
-* comparator
-xcomparator TOPP TOPN CLKC COMPP COMPN VDD VSS comparator
+* comparator, its tail off while SAMPLE is high
+* TAILEN rises 0.68 to 0.99 ns after SAMPLE falls (ff_hot to ss_cold), where the sampling switches'
+* gates are below their input plus 0.35 V after 0.19 to 0.33 ns, so the tail's charge is drawn from
+* plates already held. Decision 1 follows 8 ns later. One delay cell left 0.16 ns of that margin.
+xcomparator TOPP TOPN CLKC TAILEN COMPP COMPN VDD VSS comparator
+xsampleinv SAMPLEB SAMPLE VDD VSS sg13g2_inv_1
+xtaildly1 TAILEN TAILEN0 VDD VSS sg13g2_dlygate4sd3_1
+xtaildly0 TAILEN0 SAMPLEB VDD VSS sg13g2_dlygate4sd3_1
 
 * clock gating
 * The latch-based gates pass or stop whole pulses only, so PD never leaves a runt on a gated clock.
@@ -49,4 +55,5 @@ xwvref1 VREF1 VSS cparasitic c=50f
 .ends sar_adc
 
 * held in power-down: PDB by xpdinv, CLKBG and CLKSG low by the clock gates, CLKBL by xclocktree, CLKC low by xclkc,
-* CONVB high by xconvinv (CONV cleared), the rest by the leaf blocks and the logic's reset
+* CONVB high by xconvinv (CONV cleared), SAMPLEB, TAILEN0 and TAILEN high from SAMPLE low (the logic's
+* reset), the rest by the leaf blocks and the logic's reset

@@ -150,7 +150,7 @@ draw(METAL5, -2.4, SHIELD_TIE - 0.2, 0, SHIELD_TIE + 0.2)
 vertical("cn", 6.5, [("cn", CN), ("cp", -CP)], mirror=False)
 vertical("cp", 7.0, [("cp", CP), ("cn", -CN)], mirror=False)
 
-# tail: sources joined on the axis, gate contacted at both ends to VDD
+# tail: sources joined on the axis, gate contacted at its upper end to the pin EN
 for one in (input_inp, input_inn):
     draw(METAL1, one["s"][0] - 0.08, 0, one["s"][0] + 0.08, one["far"])
 TAIL_X = 7.5
@@ -160,9 +160,8 @@ tail_gate, tail_drain, tail_source = TAIL_X + 0.59, TAIL_X + 0.15, TAIL_X + 1.03
 draw(METAL1, input_inp["s"][0] - 0.08, -0.15, tail_drain + 0.08, 0.15, mirror=False)
 draw(GATPOLY, tail_gate - 0.25, 0.93, tail_gate + 0.25, 1.23)
 draw(CONT, tail_gate - 0.08, 1.0, tail_gate + 0.08, 1.16)
-draw(METAL1, tail_gate - 0.13, 0.95, tail_gate + 0.13, S["VDD"])
-via1(tail_gate, S["VDD"])
-track("VDD", S["VDD"], tail_gate)
+draw(METAL1, tail_gate - 0.13, 0.95, tail_gate + 0.13, 1.6)
+label(METAL1, "EN", tail_gate, 1.4)
 
 # substrate tie beside the tail device, and the tail source up to the ground track
 ptap = layout.create_cell("ptap1", "SG13_dev", {"w": "0.78u", "l": "0.78u"})
