@@ -234,8 +234,8 @@ exist yet.
      - The model bench steps each group in place, with the extracted array
        and comparator, both sampling switches, both drivers and the
        reference buffer attached, and takes the coupling onto the other
-       plate and the comparator's kick through VREF1, which the clocked
-       weight deck sees. The sampling transfer, offset, noise and kickback come from
+       plate. The comparator's tail is off in that deck, as at the sampling
+       instant (finding 23). The sampling transfer, offset, noise and kickback come from
        their own decks at the same corner. No parameter is fitted to the
        codes that the model is compared with.
      - model_agreement at every corner in CI (dc_codes runs the same

@@ -127,7 +127,7 @@ seeds the noise, and ``noise_on 0`` turns it off.
    * - kick_imbalance, kick_scale
      - V/V
      - 0
-     - plate excursion from the comparator clock to the latch trip in the weight deck
+     - not characterised, left at 0 (see Characterisation)
    * - noise_on
      -
      - 1
@@ -146,11 +146,23 @@ switches, both cdac_drivers and the reference buffer with its bias and level
 shifter. Four frames step every group in the order of a conversion near
 mid-scale on either side and near each end of the span, so each group switches
 on a plate that falls from 0.8 V to 0.5 V, and two short frames sample ramps.
-At the corners the comparator is clocked at every decision as in a conversion,
-and the comparator_offset, comparator_noise, kickback and comparator_memory
-decks run as they stand. A mismatch sample runs only the weight deck with the comparator in
-reset, since the DNL rests on the capacitors and dividers. No parameter is
-taken from the converted codes.
+The comparator stays in reset with its tail off (EN low), as it is at the
+sampling instant in the macro. The thresholds follow the array's steps with
+the pair's charge as it was held, because the charge that the pair draws once
+its tail conducts is equal on both plates whenever they are balanced. With the
+tail on, the pair steers its current with the plates' difference and its
+input capacitance moves by up to 6 fF, so each step took the capacitance of
+its own swing and the MSB's weight moved against the others (a systematic
+DNL of 0.46 LSB at code 511 in the model at tt, design failures, Comparator
+input capacitance with the tail always on). The deck therefore no longer
+clocks the comparator, and kick_imbalance and kick_scale stay at 0. Their
+last characterised values, on the comparator with the tail always on at
+commit 46517ca and tt, were 0.00011 and -0.0014: the first moves a
+threshold by at most 0.05 LSB, and the second scales the difference without
+changing its sign. At the corners the comparator_offset, comparator_noise,
+kickback and comparator_memory decks run as they stand, with the tail on. A
+mismatch sample runs only the weight deck, since the DNL rests on the
+capacitors and dividers. No parameter is taken from the converted codes.
 
 The model then converts a ramp of 128 steps per LSB past both ends of the span
 with the noise off (DNL by code density) and, at the corners, a coherent sine

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveform import crossing, read_wrdata, value_at  # noqa: E402
+from waveform import read_wrdata, value_at  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -96,21 +96,11 @@ def switch_windows(side, group):
     return windows
 
 
-def comparator_rise_ns(frame, decision):
-    return FRAME_NS * frame + BIT_NS * (2.5 + decision) + EDGE_DELAY_NS
-
-
-def comparator_windows():
-    """The comparator evaluates while the bit clock is low in each decision of a weight frame."""
-    return [(comparator_rise_ns(frame, decision), comparator_rise_ns(frame, decision) + BIT_NS / 2 - 0.1)
-            for frame in range(len(WEIGHT_FRAMES)) for decision in range(10)]
-
-
 def stop_time_ns():
     return track_start_ns(len(TRACK_FRAMES) - 1) + SAMPLE_FALL_NS + 9.0
 
 
-def weight_deck(header, netlist, vdd, clocked=True):
+def weight_deck(header, netlist, vdd):
     sample_windows = [(FRAME_NS * frame + EDGE_DELAY_NS, sample_time_ns(frame))
                       for frame in range(len(WEIGHT_FRAMES))]
     sample_windows += [(track_start_ns(number) + EDGE_DELAY_NS, track_start_ns(number) + SAMPLE_FALL_NS)
@@ -161,10 +151,13 @@ def weight_deck(header, netlist, vdd, clocked=True):
             lines.append(f"r{name} {name}_source {name} 200")
     lines += [
         "",
-        "* comparator clocked at each decision as in a conversion, register inputs as its load",
-        f"vclkc clkc_source 0 {square_wave(comparator_windows(), vdd) if clocked else 0}",
-        "rclkc clkc_source clkc 100",
-        "xcomparator topp topn clkc compp compn vdd 0 comparator",
+        "* comparator in reset with its tail off (EN low), as at the sampling instant, register inputs as",
+        "* its load. The thresholds follow the array's steps with the pair's charge as it was held, since",
+        "* the charge that the pair draws once its tail conducts is equal on both plates whenever they are",
+        "* balanced. With the tail on, the pair steers its current with each step and its input",
+        "* capacitance moves by up to 6 fF, which moved the MSB's weight against the others.",
+        "vclkc clkc 0 0",
+        "xcomparator topp topn clkc 0 compp compn vdd 0 comparator",
         "xlpn yp compp 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u",
         "xlpp yp compp vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=2.92u pd=2.92u",
         "xlnn yn compn 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u",
@@ -173,13 +166,13 @@ def weight_deck(header, netlist, vdd, clocked=True):
         ".ic v(topp)=0.8 v(topn)=0.8",
         ".control",
         "save v(topp) v(topn) v(vref1) v(vref2p) v(vref3p) v(vref4p) v(vref2n) v(vref3n) v(vref4n)"
-        " v(inp_source) v(inn_source) v(xcomparator.lp) v(xcomparator.ln)",
+        " v(inp_source) v(inn_source)",
         # the plates are read where they have settled, so the step is left to the truncation error
         f"tran 0.5n {stop_time_ns():.3f}n",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata weights.txt v(topp) v(topn) v(vref1) v(vref2p) v(vref3p) v(vref4p) v(vref2n) v(vref3n) v(vref4n)"
-        " v(inp_source) v(inn_source) v(xcomparator.lp) v(xcomparator.ln)",
+        " v(inp_source) v(inn_source)",
         "rusage all",
         ".endc",
         ".end",
@@ -322,57 +315,6 @@ def fit_weights(steps):
     return parameters
 
 
-def solve_two(rows):
-    """Least-squares a, b of y = a x1 + b x2 over (x1, x2, y) rows."""
-    s11 = sum(x1 * x1 for x1, _, _ in rows)
-    s12 = sum(x1 * x2 for x1, x2, _ in rows)
-    s22 = sum(x2 * x2 for _, x2, _ in rows)
-    s1y = sum(x1 * y for x1, _, y in rows)
-    s2y = sum(x2 * y for _, x2, y in rows)
-    determinant = s11 * s22 - s12 * s12
-    if abs(determinant) < 1e-12 * max(s11 * s22, 1e-30):
-        raise ValueError("the decisions do not separate imbalance from input")
-    return (s1y * s22 - s2y * s12) / determinant, (s2y * s11 - s1y * s12) / determinant
-
-
-def mean_between(times, values, start, stop):
-    """Trapezoidal mean of a waveform over a window."""
-    inside = [(t, v) for t, v in zip(times, values) if start < t < stop]
-    points = [(start, value_at(times, values, start)), *inside, (stop, value_at(times, values, stop))]
-    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
-    return area / (stop - start)
-
-
-def fit_kick(columns, scale, steps, vdd):
-    """Differential plate excursion while the comparator evaluates, against the switched imbalance.
-
-    For each decision of the weight frames the excursion is averaged from the comparator clock's
-    rising edge to the latch trip, the window over which the preamplifier integrates.
-    """
-    times = columns[scale]
-    difference = [p - n for p, n in zip(columns["v(topp)"], columns["v(topn)"])]
-    latch = [p + n for p, n in zip(columns["v(xcomparator.lp)"], columns["v(xcomparator.ln)"])]
-    rows = []
-    for frame, (_, _, order) in enumerate(WEIGHT_FRAMES):
-        imbalance = 0.0
-        for decision in range(10):
-            rise = comparator_rise_ns(frame, decision) * 1e-9
-            trip = crossing(times, latch, vdd / 2, True, after=rise)
-            if trip is None or trip > rise + BIT_NS / 2 * 1e-9:
-                raise ValueError(f"frame {frame} decision {decision}: the latch did not trip")
-            base = value_at(times, difference, decision_time_ns(frame, decision) * 1e-9)
-            rows.append((imbalance, base, mean_between(times, difference, rise, trip) - base))
-            if decision < len(order):
-                side, group, step = steps[frame * len(order) + decision][:3]
-                if (side, group) != order[decision]:
-                    raise ValueError("steps out of order")
-                imbalance += step if side == "p" else -step
-    kick_imbalance, kick_scale = solve_two(rows)
-    if not -0.05 < kick_imbalance < 0.05 or not -0.05 < kick_scale < 0.05:
-        raise ValueError(f"kick against imbalance {kick_imbalance:.4f} and input {kick_scale:.4f}")
-    return {"kick_imbalance": kick_imbalance, "kick_scale": kick_scale}
-
-
 def fit_references(columns, scale):
     times = columns[scale]
     at = decision_time_ns(0, 0) * 1e-9
@@ -465,18 +407,16 @@ def memory_from_thresholds(after_high_mv, after_low_mv):
 def characterise(folder, header, netlist, vdd, temperature_c, full=True):
     """Runs the block benches and returns the model parameters and the CPU time of each part.
 
-    A mismatch sample (full=False) runs only the weight deck with the comparator in reset, which
-    holds the capacitors and the dividers whose statistics the DNL rests on. The comparator's own
+    A mismatch sample (full=False) runs only the weight deck, which holds the capacitors and the
+    dividers whose statistics the DNL rests on. The comparator's own
     figures act on every code alike or as a gain, so they are taken at the corners only.
     """
     cpu = {}
-    output, cpu["weights"] = simulate(folder, "weights", weight_deck(header, netlist, vdd, clocked=full))
+    output, cpu["weights"] = simulate(folder, "weights", weight_deck(header, netlist, vdd))
     scale, columns = read_wrdata(Path(folder) / "weights.txt")
     steps = weight_steps(columns, scale)
     parameters = {}
     parameters.update(fit_weights(steps))
-    if full:
-        parameters.update(fit_kick(columns, scale, steps, vdd))
     parameters.update(fit_references(columns, scale))
     parameters.update(fit_sampling(columns, scale))
     parameters["sample_noise"] = sampled_noise(parameters, unit_capacitance(netlist), temperature_c)

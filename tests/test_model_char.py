@@ -76,24 +76,6 @@ class Fits(unittest.TestCase):
         with self.assertRaises(ValueError):
             model_char.fit_polynomial([(0.0, 1.0), (1.0, 2.0)], 2)
 
-    def test_two_term_fit_in_both_orders(self):
-        rows = [(x1, x2, 0.006 * x1 - 0.009 * x2) for x1, x2 in ((0.1, 0.0), (0.5, -0.05), (0.0, 0.5), (0.3, 0.2))]
-        a, b = model_char.solve_two(rows)
-        self.assertAlmostEqual(a, 0.006, places=9)
-        self.assertAlmostEqual(b, -0.009, places=9)
-        b, a = model_char.solve_two([(x2, x1, y) for x1, x2, y in rows])
-        self.assertAlmostEqual(a, 0.006, places=9)
-        self.assertAlmostEqual(b, -0.009, places=9)
-
-    def test_two_term_fit_refuses_one_direction(self):
-        with self.assertRaises(ValueError):
-            model_char.solve_two([(0.1, 0.2, 1.0), (0.2, 0.4, 2.0)])
-
-    def test_window_mean(self):
-        times = [0.0, 1.0, 2.0, 3.0]
-        values = [0.0, 1.0, 2.0, 3.0]
-        self.assertAlmostEqual(model_char.mean_between(times, values, 0.5, 2.5), 1.5, places=12)
-
 
 class Outputs(unittest.TestCase):
 

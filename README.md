@@ -138,7 +138,7 @@ chip simulation can put it in the macro's place. It runs in Verilator and in
 Icarus. The model bench characterises the blocks at its own corner and sample:
 each group's weight as its top-plate step in place, with the extracted array
 and comparator, both sampling switches, both drivers and the reference buffer
-attached and the comparator clocked, the sampling transfer and tracking term
+attached and the comparator's tail off as at the sampling instant, the sampling transfer and tracking term
 of the switch, VREF1 and the taps as loaded, the comparator's offset and its
 noise from .noise, and the figures of the kickback and comparator_memory decks.
 It then runs the model. Its
