@@ -424,6 +424,27 @@ Comparator noise with the static tail
    tail shortens the integration at ff_hot further. The noise stays listed
    in signoff/pending as a missed stretch figure.
 
+Comparator input capacitance with the tail always on
+   With the static tail conducting while the inputs were sampled, the
+   input pair steered its current with the plates' difference, so its
+   input capacitance depended on that difference: 40 fF (differential) at
+   balance and 34 fF at 0.3 V on the extracted comparator at tt, where the
+   earlier clocked comparator held 39.6 fF throughout. The charge held at
+   the sampling instant then carried a cubic term of the input. The
+   whole-macro DC codes at tt bent to an INL of 0.89 LSB (0.42 LSB before),
+   and the model, whose weight deck took each step with the capacitance of
+   its own swing, gave code 511 half its width at tt and a worst DNL of
+   0.83 LSB over the 20 mismatch samples, over the specification's 0.7 LSB
+   (the CI run at commit 46517ca). The tail's gate now follows SAMPLE
+   through an inverter and two delay cells, so the tail is off at the
+   sampling instant and conducts through the conversion from 0.68 to 0.99 ns
+   after SAMPLE falls, once the sampling switches are off. The held charge
+   is that of the pair off, linear in the input, and the charge that the
+   pair draws when its tail turns on is equal on both plates whenever they
+   are balanced. The DC codes at tt read an INL of 0.42 LSB again, and the
+   model's worst DNL at tt is 0.11 LSB. One delay cell left only 0.16 ns
+   between the switches' turn-off and the tail's turn-on at ff_hot.
+
 Supply-order runs that stopped
    The supply-order deck (VDDA ramped with VDD at 0, then VDD) found no
    operating point with both supplies at 0 at ss_cold, because the isolated
