@@ -269,60 +269,85 @@ applies sweeps/dummies_on_vss.patch there and runs the kickback bench at tt,
 ss_cold and ff_hot. The patch ties the gates of the comparator's four kickback
 dummies to VSS in the layout and in the schematic alike, and the patched
 layout passes DRC and LVS, so the bench simulates its extraction with the
-extracted array and the sampling switch schematic. kickback_lsb is the largest
-differential top-plate excursion from the comparator clock's rising edge to the
-latch trip, for inputs of +-0.25 and +-1 LSB at 0.8 and 0.5 V common mode, each
-after a decision of either sign. hold_step_lsb is the step of the floating top
-plates between decisions, with the comparator in reset.
+extracted array. The kickback figure is the largest differential top-plate
+excursion from the comparator clock's rising edge to the latch trip, for
+inputs of +-0.25 and +-1 LSB, first with the bottom plates on ideal references
+at 0.8 and 0.5 V common mode after a decision of either sign, then with the
+bottom plates on both cdac_drivers and the reference buffer with groups 9 to 5
+of one side on VSS. kickback_lsb is the worse of the two. hold_step_lsb is the
+step of the floating plates between decisions, with the comparator in reset.
+The run below was made at commit d258db0; the figures as drawn come from
+``signoff sim signoff/sar_adc.toml kickback --corner CORNER --samples 0`` on the
+same commit.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - kickback_lsb, as drawn
-     - kickback_lsb, dummy gates on VSS
-     - hold_step_lsb, as drawn
-     - hold_step_lsb, dummy gates on VSS
+     - ideal references, as drawn
+     - ideal references, dummy gates on VSS
+     - reference path, as drawn
+     - reference path, dummy gates on VSS
+     - common-mode kick, as drawn
+     - common-mode kick, dummy gates on VSS
    * - tt
-     - 0.014
-     - 0.049
-     - 0.0046
-     - 0.0035
+     - 0.0015 LSB
+     - 0.0162 LSB
+     - 0.168 LSB
+     - 0.102 LSB
+     - 0.85 mV
+     - 0.42 mV
    * - ss_cold
-     - 0.015
-     - 0.069
-     - 0.0007
-     - 0.0006
+     - 0.0015 LSB
+     - 0.0199 LSB
+     - 0.120 LSB
+     - 0.078 LSB
+     - 0.81 mV
+     - 0.35 mV
    * - ff_hot
-     - 0.015
-     - 0.040
-     - 0.028
-     - 0.022
+     - 0.0016 LSB
+     - 0.0117 LSB
+     - 0.173 LSB
+     - 0.116 LSB
+     - 0.82 mV
+     - 0.48 mV
 
-The dummies reduce the kickback by a factor of 2.8 to 4.6. Without them it
-still stays below the specification's 0.25 LSB. The step between decisions
-changes little without the dummies. It is largest for the +-0.5 V inputs and
-at ff_hot, as the leakage of the off sampling switches is. The figures as drawn come from
-``signoff sim signoff/sar_adc.toml kickback --corner CORNER --samples 0``.
+On ideal references the dummies cancel 86 to 93 % of the differential kick.
+Their overlaps on the cascode nodes double the common-mode kick, though, and
+with the reference path that part dominates, so kickback_lsb (the worse part)
+reads 0.168, 0.120 and 0.173 LSB as drawn against 0.102, 0.078 and 0.116 LSB
+without them. Both stay below the specification's 0.25 LSB. The specification
+names the dummy, and it keeps the kick of the inputs' own difference off the
+plates.
 
-At the five crossings of the crossings section, the kickback bench as drawn
-gives 0.012 to 0.017 LSB (ff_cold highest) and a step between decisions of
-0.0008 to 0.028 LSB, and the trimmed array's span is 1.038 to 1.048 Vpp
-(``signoff sim sweeps/sweeps.toml cdac_span kickback --corner CROSSINGS
---samples 0``).
+In the reference-path part, two of the eight decisions of the +-0.25 LSB
+inputs went against the input at every corner (kick_wrong_decisions = 2,
+frame with side N heavy and -0.25 LSB). The plates at the clock edge of
+decision 2 stood 0.26 mV (first frame) and 0.61 mV (that frame) from the
+sampled difference at tt, while they stood within 0.04 mV in the two frames
+that follow no change of state: the deck samples for one cycle only, 2 ns
+after the heavy side swaps, and VREF1 is still recovering while the plates
+are held. The same count came from a copy with the tail always on. The
+macro samples for two cycles after its groups return. kickback_lsb starts at
+the clock edge and leaves that offset out.
 
 Comparator decisions in the DC conversions
 ------------------------------------------
 
-The dc_codes deck was run once at tt with the top plates, VREF1, SAMPLE and the
+This run was made with the earlier comparator, whose tail the clock switched,
+before the repair of finding 23 of the design review. The dc_codes deck was
+run once at tt with the top plates, VREF1, SAMPLE and the
 comparator clock saved, and the plates were read 0.3 ns before each rising
 edge of the comparator clock. Every group step agreed with the model bench's
 weight deck within 0.05 mV. In 14 of the 16 frames the last decision went
 against the sign of the plates, by 0.2 mV at +-3/32 V and by up to 1.9 mV at
 +-15/32 V, always towards the side with more weight switched. The part of the
 comparator's kick that returns through VREF1 and the groups still on it
-explains the shift. The model takes it from the plate excursion in the weight
-deck, as described in Real-number model, section Characterisation.
+explains the shift. The model then took it from the plate excursion in its
+weight deck. With the tail now conducting through the whole conversion, the
+weight deck holds the comparator with its tail off and no longer fits that
+term (Real-number model, section Characterisation); the threshold in the
+states that decide the major carries is judged by carry_threshold instead.
 
 PD and RESET edges on the routed logic
 --------------------------------------

@@ -11,12 +11,13 @@ STEP_LSB = 0.25
 HALF_WINDOW_LSB = 3.0
 
 # Each window is centred on the carry's transition on the line of the 16 DC codes at the corner (gain
-# error in % and offset in LSB, CI run at commit 30e9a43), because the -4 % gain alone moves T(256)
-# and T(768) by about 10 LSB from their ideal places and the corners move them by 1.7 LSB more.
+# error in % and offset in LSB, dc_codes at commit b429029, the comparator's tail off while sampling),
+# because the -5 % gain alone moves T(256) and T(768) by about 13 LSB from their ideal places and the
+# corners move them by 2 LSB more.
 CODE_LINES = {
-    "tt": (-4.03, -0.13),
-    "ss_cold": (-4.69, 0.0),
-    "ff_hot": (-3.42, -0.06),
+    "tt": (-5.09, 0.0),
+    "ss_cold": (-5.45, 0.06),
+    "ff_hot": (-4.69, 0.0),
 }
 
 
