@@ -202,9 +202,10 @@ exist yet.
        The same deck takes the excursion with the bottom plates on the
        cdac_drivers and the reference buffer too, where the comparator's
        common-mode kick returns through VREF1 onto the side still on it, and
-       kickback_lsb is the worse of the two parts. That part reads 2.8 to
-       4.5 LSB and stands unmet in the pending list with three attempts
-       (Design failures, Kickback through the reference path).
+       kickback_lsb is the worse of the two parts. That part read 2.8 to
+       4.5 LSB with the clocked tail of the earlier comparator (Design
+       failures, Kickback through the reference path) and is met since
+       finding 23's repair.
    * - 17
      - The switch stress row read device voltages at one instant, 0.4 ns
        before SAMPLE fell, and left out most drain-source voltages. Over the
@@ -273,13 +274,38 @@ exist yet.
        of the 767/768 carry to the final decisions beside it. The kickback
        bench missed it because it put the bottom plates on ideal sources.
      - high
-     - The comparator's tail is static and the input pair is cascoded, so
-       its gate charge no longer follows the clock and the integrator nodes'
-       fall stays off its drains. The inputs are drawn 5 um from the drain
-       tracks, and VREF1 carries 2 pF. The common-mode kick is 0.67 to
-       0.90 mV. The kickback bench also judges the plates with the real
-       drivers and reference buffer in an unbalanced state.
+     - The comparator's tail conducts through the whole conversion and the
+       input pair is cascoded, so its gate charge no longer follows the
+       clock and the integrator nodes' fall stays off its drains. The tail
+       is off while the inputs are sampled and turns on 0.68 to 0.99 ns
+       after SAMPLE falls, through an inverter and two delay cells, because
+       a pair that conducts at the sampling instant steers its current with
+       the input and its input capacitance then bends the held charge (an
+       INL of 0.89 LSB and a model DNL of 0.83 LSB, Design failures). The
+       inputs are drawn 5 um from the drain tracks, and VREF1 carries 2 pF.
+       The common-mode kick on the plates is 0.86, 0.81 and 0.82 mV at tt,
+       ss_cold and ff_hot (12.7 mV before), a little over the 0.8 mV aimed
+       at, and the rows it feeds are met. The kickback bench
+       also judges the plates with the real drivers and reference buffer in
+       an unbalanced state.
      - kickback at every corner in CI (worse of ideal references and the
        reference path), kickback_mismatch, the carry_threshold row at every
-       corner, and make carries at every corner, recorded in
-       doc/review_runs.rst.
+       corner, dc_codes (INL) and dnl, and make carries at every corner,
+       recorded in doc/review_runs.rst.
+   * - 28
+     - At ss_cold the dc_codes deck with 25 near-equal inputs (+0.258 to
+       +0.264 V) stopped with 'timestep too small' at 3.269 us, as the 17th
+       frame began to sample, on the deep-n-well diode of the P sampling
+       switch's isolation box. The isolated p-well sat on cbb, which xmin
+       and xmcb fight over at turn-on, which floats while the boost
+       capacitor drags it at turn-off, and which dips 30 mV below VSS at
+       ss_cold, so the well's junctions took every one of those edges.
+     - medium
+     - The well has its own node, tied to cbb through 24 kohm (rhigh), so it
+       follows the input while the switch tracks, and held on VSS by its own
+       device while the switch is off. bootstrap_rails watches it.
+     - make carries at every corner (doc/review_runs.rst), the 25 inputs
+       at ss_cold rerun as a review run, and every whole-macro deck of CI at
+       every corner. The reference-path part of kickback takes the tail
+       enable from a source, since its operating point does not converge
+       with the kit's delay cells in the deck.

@@ -5,8 +5,10 @@ These runs stand outside CI because each takes minutes to an hour of CPU. They
 are make targets over sweeps/sweeps.toml, which adds the crossing corners and
 the long benches to the sign-off configuration. Every figure below comes from
 the schematic with the drawn comparator and capacitor array extracted, unless
-the run says otherwise. The runs were made on 2026-12-23 from the state of the
-design that landed with this file.
+the run says otherwise. Each section names the commit that its runs were
+made at; the crossings, the second set of DC inputs and the supply-order runs
+were made on 2026-12-23 and come before the comparator's repair of finding 23
+of the design review, and have not been repeated since.
 
 Crossings of the specification's ranges
 ---------------------------------------
@@ -260,6 +262,119 @@ VREF1 switch gates still pass VDDA by up to 0.14 V for under a nanosecond:
 they go below VSS when SW falls (doc/failures.rst) and are lifted above VDDA
 through the switch when the first sample after wake-up steps the bottom
 plates. The case is listed in signoff/pending.
+
+Conversions across the major carries
+------------------------------------
+
+``make carries`` converts 25 inputs stepped by 0.25 LSB (0.244 mV) across each of
+T(256), T(512) and T(768) on the whole macro (extracted comparator and array,
+the other blocks as schematics, the logic cosimulated), at tt, ss_cold and
+ff_hot, and runs the model characterised at the same corner on the same inputs.
+Each window is centred on the carry's transition on the corner's line of the
+16 DC codes (scripts/carries.py), and the bench fails if the codes it shows do
+not reach two codes below the carry and one above. A code's width is the
+number of inputs that gave it times 0.25 LSB, so widths are known to about
+0.25 LSB; codes at a window's end are left out.
+
+The runs of T(256) and T(768) were made at commit a054df4 and those of T(512)
+at commit d258db0 (ff_hot at a054df4); the two commits differ only in the
+windows of T(256) and T(768). Every run ran through.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carry
+     - Corner
+     - Inputs
+     - Codes seen
+     - Missing
+     - Widths of the inner codes, transistors (LSB)
+     - Model against transistors
+   * - T(256)
+     - tt
+     - -0.26636 to -0.26050 V
+     - 252 to 258
+     - none
+     - 253 to 257: 1.00 each
+     - 1 LSB
+   * - T(256)
+     - ss_cold
+     - -0.26733 to -0.26148 V
+     - 253 to 258
+     - none
+     - 254 to 257: 1.00 each
+     - 1 LSB
+   * - T(256)
+     - ff_hot
+     - -0.26514 to -0.25928 V
+     - 252 to 258
+     - none
+     - 253 to 257: 1.00 each
+     - 1 LSB
+   * - T(512)
+     - tt
+     - -0.00269 to +0.00317 V
+     - 509 to 515
+     - none
+     - 510: 1.00, 511: 0.75, 512 to 514: 1.00
+     - 1 LSB
+   * - T(512)
+     - ss_cold
+     - -0.00293 to +0.00293 V
+     - 508 to 515
+     - none
+     - 509, 510: 1.00, 511: 0.75, 512 to 514: 1.00
+     - 1 LSB
+   * - T(512)
+     - ff_hot
+     - -0.00293 to +0.00293 V
+     - 508 to 515
+     - none
+     - 509, 510: 1.00, 511: 0.75, 512 to 514: 1.00
+     - 1 LSB
+   * - T(768)
+     - tt
+     - +0.26050 to +0.26636 V
+     - 765 to 771
+     - none
+     - 766: 1.25, 767 to 770: 1.00
+     - 1 LSB
+   * - T(768)
+     - ss_cold
+     - +0.26148 to +0.26733 V
+     - 765 to 771
+     - none
+     - 766 to 770: 1.00 each
+     - 1 LSB
+   * - T(768)
+     - ff_hot
+     - +0.25928 to +0.26514 V
+     - 765 to 771
+     - none
+     - 766: 1.25, 767 to 770: 1.00
+     - 1 LSB
+
+No code is missing at any carry or corner, and the model shows none either.
+Its codes lie within 1 LSB of the transistors' on every input, and its inner
+widths are 0.75 to 1.25 LSB, with code 511 at 0.75 LSB as on the transistors.
+The macro's simulations took 1816 to 2135 s of CPU a run.
+
+Before the comparator's tail was turned off during sampling, the same target
+at commit 46517ca (windows centred on the line of an earlier CI run) also
+found no missing code, with code 511 at 0.75 LSB at every corner, but the
+model there gave code 511 0.50 LSB, and the DC codes at tt bent to an INL of
+0.89 LSB (Design failures, Comparator input capacitance with the tail always
+on).
+
+Near-equal inputs at ss_cold
+----------------------------
+
+The 25 inputs of finding 28 of the design review, +0.2578 V to +0.2637 V in
+steps of 0.244 mV, were converted once more on the whole macro at ss_cold at
+commit d258db0, with the dc_codes deck's schedule and a private copy of its
+bench that prints the codes. All 25 frames ran through (1849 s of CPU), with
+codes rising from 761 to 767 in order and four or five inputs for each code
+between the ends.
 
 Kickback without the dummies
 ----------------------------
