@@ -32,13 +32,7 @@ def main(arguments):
         _, cpu_macro = model_char.simulate(folder, name, deck)
         codes = dccodes.codes_from_waveform(folder / gen_carries_deck.waveform_file(carry), vdd, inputs_v)
 
-        # the model takes nothing from the conversions above, only from its own block benches
-        parameters, cpu = model_char.characterise(folder, header, netlist, vdd, temperature)
-        _, quiet = model_bench.write_model_parameters(folder, parameters)
-        inputs_path = folder / "model_inputs.txt"
-        inputs_path.write_text("".join(f"{value:.9f}\n" for value in inputs_v))
-        model_codes, cpu["model_dc"] = model_bench.run_model(folder, "model_dc", quiet,
-                                                             ["+mode=dc", f"+inputs={inputs_path}"], len(inputs_v))
+        model_codes, cpu = dc_codes_bench.model_codes(folder, header, netlist, vdd, temperature, inputs_v)
         error = dc_codes_bench.model_error(codes, model_codes)
         transistors = carries.sweep(inputs_v, codes)
         model = carries.sweep(inputs_v, model_codes)

@@ -17,6 +17,20 @@ def model_error(transistor_codes, model_codes):
     return max(abs(model - transistor) for model, transistor in zip(model_codes, transistor_codes))
 
 
+def model_codes(folder, header, netlist, vdd, temperature, inputs_v):
+    """The model's noiseless codes of inputs_v, characterised at the run's corner; returns them and the CPU times.
+
+    The model takes nothing from the macro's conversions, only from its own block benches.
+    """
+    parameters, cpu = model_char.characterise(folder, header, netlist, vdd, temperature)
+    _, quiet = model_bench.write_model_parameters(folder, parameters)
+    inputs_path = Path(folder) / "model_inputs.txt"
+    inputs_path.write_text("".join(f"{value:.9f}\n" for value in inputs_v))
+    codes, cpu["model_dc"] = model_bench.run_model(folder, "model_dc", quiet,
+                                                   ["+mode=dc", f"+inputs={inputs_path}"], len(inputs_v))
+    return codes, cpu
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -29,19 +43,13 @@ def main():
         _, cpu_macro = model_char.simulate(folder, "dc_codes", model_char.tree_deck("dc_codes", header, netlist))
         codes = dccodes.codes_from_waveform(folder / "dc_codes.txt", vdd, inputs_v)
 
-        # the model takes nothing from the conversions above, only from its own block benches
-        parameters, cpu = model_char.characterise(folder, header, netlist, vdd, temperature)
-        _, quiet = model_bench.write_model_parameters(folder, parameters)
-        inputs_path = folder / "model_inputs.txt"
-        inputs_path.write_text("".join(f"{value:.9f}\n" for value in inputs_v))
-        model_codes, cpu["model_dc"] = model_bench.run_model(folder, "model_dc", quiet,
-                                                             ["+mode=dc", f"+inputs={inputs_path}"], len(inputs_v))
-        error = model_error(codes, model_codes)
+        model, cpu = model_codes(folder, header, netlist, vdd, temperature, inputs_v)
+        error = model_error(codes, model)
     except (model_char.SimulationError, model_bench.ModelError, ValueError, OSError) as failure:
         print(f"dc_codes: {failure}", file=sys.stderr)
         return 1
 
-    for frame, (vin, code, model_code) in enumerate(zip(inputs_v, codes, model_codes)):
+    for frame, (vin, code, model_code) in enumerate(zip(inputs_v, codes, model)):
         ideal = vin / dccodes.LSB_V + dccodes.MID_CODE_CENTRE
         print(f"dccode {frame:2d} input {vin:+.5f} V code {code:4d} model {model_code:4d} ideal {ideal:6.1f}")
     for figure, value in dccodes.linearity(inputs_v, codes).items():

@@ -1,6 +1,5 @@
 import math
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 from unittest import mock
@@ -8,6 +7,9 @@ from unittest import mock
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import carries  # noqa: E402
 import dccodes  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import code_waveform  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -104,24 +106,10 @@ class Sweep(unittest.TestCase):
 
 class Reading(unittest.TestCase):
 
-    def write_waveform(self, codes, vdd=1.2):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
-        self.addCleanup(Path(handle.name).unlink)
-        handle.write(" ".join(["time"] + [f"v(d{index})" for index in range(9, -1, -1)]) + "\n")
-        rows = [(0.0, 0)]
-        for frame, code in enumerate(codes):
-            rows.append((dccodes.frame_start_ns(frame + 1) * 1e-9, code))
-            rows.append((dccodes.frame_start_ns(frame + 2) * 1e-9 - 1e-10, code))
-        for t, code in rows:
-            bits = [vdd if code >> index & 1 else 0.0 for index in range(9, -1, -1)]
-            handle.write(" ".join(f"{x:.6e}" for x in [t] + bits) + "\n")
-        handle.close()
-        return handle.name
-
     def test_codes_read_back_show_the_missing_code(self):
         inputs = carries.inputs_v(256, "tt")
         codes = [254] * 6 + [255] * 9 + [257] * 4 + [258] * 6
-        path = self.write_waveform(codes)
+        path = code_waveform.write(self, codes)
         summary = carries.sweep(inputs, dccodes.codes_from_waveform(path, 1.2, inputs))
         self.assertEqual(summary["missing"], [256])
         self.assertAlmostEqual(summary["widths"][255], 2.25)

@@ -1,10 +1,12 @@
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import dccodes  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import code_waveform  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -76,23 +78,9 @@ class Levels(unittest.TestCase):
 
 class Waveform(unittest.TestCase):
 
-    def write_waveform(self, codes, vdd=1.2):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
-        names = ["time"] + [f"v(d{index})" for index in range(9, -1, -1)]
-        handle.write(" ".join(names) + "\n")
-        rows = [(0.0, 0)]
-        for frame, code in enumerate(codes):
-            rows.append((dccodes.frame_start_ns(frame + 1) * 1e-9, code))
-            rows.append((dccodes.frame_start_ns(frame + 2) * 1e-9 - 1e-10, code))
-        for t, code in rows:
-            bits = [vdd if code >> index & 1 else 0.0 for index in range(9, -1, -1)]
-            handle.write(" ".join(f"{x:.6e}" for x in [t] + bits) + "\n")
-        handle.close()
-        return handle.name
-
     def test_reads_codes_back(self):
         codes = ideal_codes()
-        path = self.write_waveform(codes)
+        path = code_waveform.write(self, codes)
         self.assertEqual(dccodes.codes_from_waveform(path, 1.2), codes)
 
     def test_missing_file_fails(self):
