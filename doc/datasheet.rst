@@ -40,8 +40,9 @@ Block diagram
      - Bottom-plate switches of one side: sg13_hv VREF1 switches driven to
        VDDA through level shifters, break before make against the pull-down.
    * - comparator
-     - Integrating NMOS-input preamplifier, latch, kickback dummies and an
-       output hold latch.
+     - Integrating NMOS-input preamplifier with a cascoded pair and a tail
+       that conducts through the conversion and is off while the inputs are
+       sampled, latch, kickback dummies and an output hold latch.
    * - ref_opamp, ref_follower, ref_divider
      - Miller-compensated two-stage op-amp on sg13_hv, replica source
        followers with drains on VDD, and matched rppd dividers for the taps.
@@ -163,10 +164,12 @@ CLKB.
      - Action
    * - 0 and 1
      - SAMPLE is high and the switches track the input for 33.3 ns, with
-       every group on its reference and the comparator in reset.
+       every group on its reference, the comparator in reset and its tail
+       off.
    * - 2
-     - SAMPLE falls at the rising edge (the sampling instant). Decision 1 is
-       made while CLKB is low.
+     - SAMPLE falls at the rising edge (the sampling instant). The
+       comparator's tail turns on 0.68 to 0.99 ns later, once the sampling
+       switches are off. Decision 1 is made while CLKB is low.
    * - 3 to 11
      - At each rising edge the last decision is registered and one group of
        one side falls to VSS. The array settles while CLKB is high, and the
@@ -200,20 +203,20 @@ gated CLKB.
 .. figure:: wakeup.png
 
    PD, READY, VREF1 and the code D in a wake-up at tt with a +15/32 V input
-   (transistors, CI run at commit 30e9a43; READY rises 1.560 us after PD).
+   (transistors, wake-up run at commit d258db0, whose circuits and deck are
+   those of commit c2dbafe; READY rises 1.560 us after PD).
 
 Results
 -------
 
 Every figure below comes from the whole sign-off run of the CI script on a
-clean clone at commit 30e9a43 on 2026-12-24. Transistor figures simulate the
+clean clone at commit c2dbafe on 2026-12-24. Transistor figures simulate the
 comparator and the capacitor array from their extracted layouts (capacitance
 only) and the other blocks as schematics with junction areas and estimated
 wire loads. Model figures come from the real-number model with parameters
 from block simulations at the same corner and sample. That run ended in
-SIGNOFF PASS for the comparator and the capacitor array. The macro ended in
-SIGNOFF OPEN, because the kickback through the reference path misses its
-limit, while every other binding row was met.
+SIGNOFF PASS for the comparator, the capacitor array and the macro, with
+every binding row met.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -227,28 +230,29 @@ limit, while every other binding row was met.
      - Source
    * - 16 DC codes, worst distance from the best-fit line
      - 2 LSB
-     - 0.66
+     - 0.42
+     - 0.63
      - 0.00
-     - 0.66
      - transistors
-   * - Top-plate kickback per decision
+   * - Top-plate kickback per decision, worse of ideal references and the
+       reference path
      - 0.25 LSB
-     - 0.014
-     - 0.015
-     - 0.015
+     - 0.168
+     - 0.120
+     - 0.173
      - transistors
    * - Kickback, worst of 10 mismatch samples
      - 0.25 LSB
-     - 0.080
+     - 0.185
      -
      -
      - transistors
-   * - Kickback through the reference buffer and drivers, groups 9 to 5 of
-       one side on VSS
+   * - Threshold change between the states of a major carry and the final
+       decisions beside it
      - 0.25 LSB
-     - 3.77 (missed)
-     - 2.76 (missed)
-     - 4.52 (missed)
+     - 0.020
+     - 0.221
+     - 0.021
      - transistors
    * - Worst DNL over 20 mismatch samples
      - 0.7 LSB
@@ -258,21 +262,21 @@ limit, while every other binding row was met.
      - model
    * - SNDR at -0.5 dBFS near Nyquist
      - 54 dB
-     - 59.9
-     - 60.1
-     - 59.4
+     - 58.9
+     - 58.9
+     - 58.1
      - model
    * - SFDR at -0.5 dBFS near Nyquist (stretch)
      - 65 dB
-     - 77.2
-     - 79.8
-     - 77.6
+     - 78.4
+     - 75.2
+     - 77.4
      - model
    * - Model against transistors, 16 DC codes
      - 1 LSB
      - 1
-     - 0
      - 1
+     - 0
      - model and transistors
    * - Wake-up, PD falling to READY
      - 2 us
@@ -290,7 +294,7 @@ limit, while every other binding row was met.
      - 5 uA
      -
      -
-     - 2.90
+     - 3.12
      - transistors, gate-level logic
    * - Floating power-down nodes
      - 0
@@ -300,14 +304,14 @@ limit, while every other binding row was met.
      - transistors, gate-level logic
    * - Power at 5 MS/s, both rails
      - 1.0 mW
-     - 0.532
+     - 0.594
      -
      -
      - transistors, gate-level logic
    * - Reference loop phase margin
      - 55 deg
      - 75.7
-     - 76.5
+     - 76.4
      - 74.6
      - transistors
    * - Bias start-up to 5 % of the final current
@@ -318,9 +322,9 @@ limit, while every other binding row was met.
      - transistors
    * - Comparator input noise at its pins, from .noise (stretch)
      - 200 uV
-     - 141
-     - 107
-     - 188
+     - 214 (missed)
+     - 199
+     - 271 (missed)
      - transistors
    * - Logic testbench failures
      - 0
@@ -371,72 +375,72 @@ takes 0.65 ns at the slow corner.
      - ff_hot
      - Source
    * - Gain error against the 1.0 Vpp span
-     - -4.03 %
+     - -5.09 %
+     - -5.45 %
      - -4.69 %
-     - -3.42 %
      - transistors
    * - Systematic offset
-     - -0.13 LSB
      - 0 LSB
-     - -0.06 LSB
+     - 0.06 LSB
+     - 0 LSB
      - transistors
    * - Comparator offset, sigma of 20 mismatch samples, worse of 0.8 and
        0.5 V common mode
-     - 3.77 mV
+     - 4.32 mV
      -
      -
      - transistors
    * - Array span with the trim
-     - 1.043 Vpp
-     - 1.048 Vpp
-     - 1.038 Vpp
+     - 1.049 Vpp
+     - 1.053 Vpp
+     - 1.044 Vpp
      - extracted array and comparator
    * - Sampling gain
-     - -0.29 %
-     - -0.29 %
      - -0.28 %
+     - -0.28 %
+     - -0.27 %
      - transistors
 
-The narrowest span (1.038 Vpp) leaves 19 mV at each end, room for a 3-sigma
-comparator offset (11.3 mV), so neither end code is lost to offset.
+The narrowest span (1.044 Vpp) leaves 22 mV at each end, room for a 3-sigma
+comparator offset (13.0 mV), so neither end code is lost to offset.
 
 The kickback through the reference path is the comparator's common-mode kick
-(12 to 14 mV on both plates while it integrates) returning through VREF1,
-whose output impedance is about 300 ohm, onto the side whose groups are still
-on VREF1. It follows the weight switched, so it acts mostly as a gain error
-on the converter, and the DC codes and the model agree within the limits
-above.
+(0.81 to 0.86 mV on both plates while it integrates) returning through VREF1
+onto the side whose groups are still on VREF1. Conversions stepped by
+0.25 LSB across T(256), T(512) and T(768) at every corner showed no missing
+code, with code 511 0.75 LSB wide and the others 1.00 to 1.25 LSB (make
+carries, review runs).
 
 .. figure:: dc_codes.png
 
    Codes and distance from the best-fit line of the 16 DC conversions at the
-   three corners (transistors, CI run at commit 30e9a43).
+   three corners (transistors, CI run at commit c2dbafe).
 
 .. figure:: model_dnl.png
 
-   DNL of the 20 mismatch samples at tt (model, CI run at commit 30e9a43).
+   DNL of the 20 mismatch samples at tt (model, CI run at commit c2dbafe).
 
 .. figure:: model_spectrum.png
 
    Spectrum of a -0.5 dBFS sine near Nyquist at tt, 4096 samples, comparator
-   noise estimated from .noise (model, CI run at commit 30e9a43).
+   noise estimated from .noise (model, CI run at commit c2dbafe).
 
 .. figure:: model_agreement.png
 
    Model codes against transistor codes on the 16 DC inputs at tt (CI run at
-   commit 30e9a43).
+   commit c2dbafe).
 
 Mismatch and crossings
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Kickback under 10 mismatch samples stays at or below 0.080 LSB, and the DNL
+Kickback under 10 mismatch samples stays at or below 0.185 LSB, and the DNL
 of 20 samples of the capacitors and the divider at or below 0.48 LSB. The
 16 DC conversions under three transistor-level mismatch samples gave INL of
 0.49 to 0.89 LSB and offsets of -2.6 to +3.2 LSB, run on the design before the
-top-plate trim (make dc_codes_mismatch). Each block's shortest bench also ran
+top-plate trim and the comparator's repair (make dc_codes_mismatch). Each block's shortest bench also ran
 at the five crossings of the specification's ranges (make crossings, recorded
 in doc/review_runs.rst). The slowest bottom-plate time constant at 1.08 V,
-3.0 V and 85 C is now a row of its own in CI (0.33, 0.39 and 0.28 ns at tt,
+3.0 V and 85 C is now a row of its own in CI (0.34, 0.40 and 0.29 ns at tt,
 ss and ff against 0.5 ns).
 
 Layout
@@ -449,8 +453,8 @@ Layout
 
 .. figure:: comparator_layout.png
 
-   Comparator, 971 um2, mirrored about the horizontal axis with the input
-   pair and the kickback dummies interdigitated about a common centroid.
+   Comparator, 751 um2, mirrored about the horizontal axis, with the input
+   devices and the kickback dummies in a cross-coupled quad.
 
 Views delivered
 ---------------

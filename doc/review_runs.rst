@@ -442,7 +442,9 @@ decision 2 stood 0.26 mV (first frame) and 0.61 mV (that frame) from the
 sampled difference at tt, while they stood within 0.04 mV in the two frames
 that follow no change of state: the deck samples for one cycle only, 2 ns
 after the heavy side swaps, and VREF1 is still recovering while the plates
-are held. The same count came from a copy with the tail always on. The
+are held. The same count came from a copy with the tail always on. In the
+CI run at commit c2dbafe the count was 2 at every corner and 2 or 4 in the
+ten mismatch samples at tt. The
 macro samples for two cycles after its groups return. kickback_lsb starts at
 the clock edge and leaves that offset out.
 

@@ -31,46 +31,46 @@ Source column says which blocks a figure rests on; signoff's own table calls
 every row of the macro's configuration "on the schematic" because the
 configuration is of kind models. The figures are those of the whole `signoff
 run` of .ci/run on a clean clone with an empty HOME on 2026-12-24, at commit
-30e9a43 (its spec/values.csv), at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold
+c2dbafe (its spec/values.csv), at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold
 (1.08 V, 3.0 V, -20 C, worst-case passives) and ff_hot (1.32 V, 3.6 V, 85 C,
 best-case passives).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| DC codes, worst distance from the best-fit line | dc_codes | 2 LSB | 0.66 | 0.00 | 0.66 | extracted core, schematic rest |
-| Gain error against the 1.0 Vpp span (reported) | dc_codes | none | -4.03 % | -4.69 % | -3.42 % | extracted core, schematic rest |
-| Systematic offset (reported) | dc_codes | none | -0.13 LSB | 0 LSB | -0.06 LSB | extracted core, schematic rest |
-| Model against transistors on the 16 DC codes | dc_codes | 1 LSB | 1 | 0 | 1 | model and transistors |
-| Comparator offset, sigma of 20 mismatch samples, worse of 0.8 and 0.5 V common mode (reported) | comparator_offset | none | 3.77 mV | | | extracted comparator |
-| Kickback, comparator clock to latch trip | kickback | 0.25 LSB | 0.014 | 0.015 | 0.015 | extracted comparator and array, schematic switch |
-| Kickback through the reference buffer and drivers, groups 9 to 5 of one side on VSS (unmet, pending) | kickback_reference | 0.25 LSB | 3.77 | 2.76 | 4.52 | extracted comparator and array, schematic drivers, buffer and switch |
-| Kickback, worst of 10 mismatch samples | kickback | 0.25 LSB | 0.080 | | | extracted comparator and array, schematic switch |
+| DC codes, worst distance from the best-fit line | dc_codes | 2 LSB | 0.42 | 0.63 | 0.00 | extracted core, schematic rest |
+| Gain error against the 1.0 Vpp span (reported) | dc_codes | none | -5.09 % | -5.45 % | -4.69 % | extracted core, schematic rest |
+| Systematic offset (reported) | dc_codes | none | 0 LSB | 0.06 LSB | 0 LSB | extracted core, schematic rest |
+| Model against transistors on the 16 DC codes | dc_codes | 1 LSB | 1 | 1 | 0 | model and transistors |
+| Comparator offset, sigma of 20 mismatch samples, worse of 0.8 and 0.5 V common mode (reported) | comparator_offset | none | 4.32 mV | | | extracted comparator |
+| Kickback, comparator clock to latch trip, worse of ideal references and the reference path | kickback | 0.25 LSB | 0.168 | 0.120 | 0.173 | extracted comparator and array, schematic drivers, buffer and switch |
+| Kickback, worst of 10 mismatch samples | kickback | 0.25 LSB | 0.185 | | | extracted comparator and array, schematic drivers, buffer and switch |
+| Threshold change between the states that decide a major carry and the final decisions beside it (own row) | carry_threshold | 0.25 LSB | 0.020 | 0.221 | 0.021 | extracted comparator and array, schematic drivers, buffer and switch |
 | Worst DNL over 20 mismatch samples | model | 0.7 LSB | 0.48 | | | model |
-| SNDR at -0.5 dBFS near Nyquist | model | 54 dB | 59.85 | 60.11 | 59.35 | model |
-| SFDR at -0.5 dBFS near Nyquist (stretch) | model | 65 dB | 77.21 | 79.84 | 77.55 | model |
+| SNDR at -0.5 dBFS near Nyquist | model | 54 dB | 58.91 | 58.89 | 58.05 | model |
+| SFDR at -0.5 dBFS near Nyquist (stretch) | model | 65 dB | 78.35 | 75.22 | 77.36 | model |
 | Wake-up, PD falling to READY | wakeup | 2 us | 1.560 | 1.560 | 1.560 | extracted core, schematic rest |
 | First READY code against the code 1 us later | wakeup | 1 LSB | 0 | 0 | 0 | extracted core, schematic rest |
-| Power-down current, both rails | pd_current | 5 uA | | | 2.90 | gate-level logic |
+| Power-down current, both rails | pd_current | 5 uA | | | 3.12 | gate-level logic |
 | Power-down nodes that follow their start and reach a gate or port | pd_current | 0 | 0 | 0 | 0 | gate-level logic |
-| Power at 5 MS/s, both rails | power | 1.0 mW | 0.532 | | | gate-level logic |
-| Codes of the power bench's frames against the ideal transfer | power | 4 LSB | 0 | | | gate-level logic |
-| Reference loop phase margin | opamp_loop | 55 deg | 75.7 | 76.5 | 74.6 | schematic |
+| Power at 5 MS/s, both rails | power | 1.0 mW | 0.594 | | | gate-level logic |
+| Codes of the power bench's frames against the ideal transfer | power | 4 LSB | 3 | | | gate-level logic |
+| Reference loop phase margin | opamp_loop | 55 deg | 75.7 | 76.4 | 74.6 | schematic |
 | Bias start-up to 5 % of the final current | bias_startup | 1.0 us | 0.15 | 0.17 | 0.14 | schematic |
-| Bias current error when BIASOK rises (own row) | bias_startup | 0.05 | 0.0017 | 0.0007 | 0.0049 | schematic |
-| Comparator input noise at its pins, estimated from .noise (stretch) | comparator_noise | 200 uV | 141 | 107 | 188 | extracted comparator |
-| Comparator threshold shift after a large decision | comparator_memory | 0.1 LSB | 0.014 | 0.014 | 0.010 | extracted comparator |
-| Array span with the trim, extracted comparator as load | cdac_span | 1.03 to 1.06 Vpp | 1.043 | 1.048 | 1.038 | extracted array and comparator |
+| Bias current error when BIASOK rises (own row) | bias_startup | 0.05 | 0.0018 | 0.0007 | 0.0049 | schematic |
+| Comparator input noise at its pins, estimated from .noise (stretch, missed) | comparator_noise | 200 uV | 214 | 199 | 271 | extracted comparator |
+| Comparator threshold shift after a large decision | comparator_memory | 0.1 LSB | 0.014 | 0.054 | 0.014 | extracted comparator |
+| Array span with the trim, extracted comparator as load | cdac_span | 1.03 to 1.06 Vpp | 1.049 | 1.053 | 1.044 | extracted array and comparator |
 | Slowest bottom-plate time constant | cdac_settling | 0.5 ns | 0.24 | 0.31 | 0.23 | extracted array, schematic driver |
-| Slowest bottom-plate time constant at 1.08 V, 3.0 V and 85 C (own row) | cdac_settling | 0.5 ns | 0.33 | 0.39 | 0.28 | extracted array, schematic driver |
-| Switch threshold less its gate voltage when the pull-down turns on (own row) | cdac_settling | at least 0 mV | 523 | 650 | 291 | extracted array, schematic driver |
-| Top-plate residual 6.5 ns after the MSB switch | cdac_settling | 0.25 LSB | 0.011 | 0.006 | 0.017 | extracted array |
-| Tracking SNDR of the sampling switch near Nyquist | bootstrap_tracking | 65 dB | 92.1 | 94.4 | 88.3 | extracted array |
+| Slowest bottom-plate time constant at 1.08 V, 3.0 V and 85 C (own row) | cdac_settling | 0.5 ns | 0.34 | 0.40 | 0.29 | extracted array, schematic driver |
+| Switch threshold less its gate voltage when the pull-down turns on (own row) | cdac_settling | at least 0 mV | 522 | 650 | 291 | extracted array, schematic driver |
+| Top-plate residual 6.5 ns after the MSB switch | cdac_settling | 0.25 LSB | 0.052 | 0.141 | 0.009 | extracted array |
+| Tracking SNDR of the sampling switch near Nyquist | bootstrap_tracking | 65 dB | 91.2 | 93.5 | 87.3 | extracted array |
 | On-resistance spread over 0.55 to 1.05 V | bootstrap_tracking | 20 ohm | 4.8 | 9.5 | 3.4 | extracted array |
-| Sampling switch node below VSS | bootstrap_rails | 100 mV | 35 | 56 | 40 | schematic switch |
+| Sampling switch node below VSS | bootstrap_rails | 100 mV | 35 | 44 | 43 | schematic switch |
 | Unboosted switch node above VDD | bootstrap_rails | 100 mV | 42 | 53 | 26 | schematic switch |
-| Largest VGS, VGD or VDS in the switch over the whole run | bootstrap_rails | 1.65 V | 1.54 | 1.56 | 1.56 | schematic switch |
-| Held samples against their best-fit line | bootstrap_rails | 0.25 LSB | 0.08 | 0.06 | 0.12 | extracted array |
-| VREF1 error 6.5 ns after the MSB group draws its charge | ref_settling | 0.24 mV | 0.096 | 0.086 | 0.118 | schematic |
+| Largest VGS, VGD or VDS in the switch over the whole run | bootstrap_rails | 1.65 V | 1.53 | 1.56 | 1.55 | schematic switch |
+| Held samples against their best-fit line | bootstrap_rails | 0.25 LSB | 0.09 | 0.06 | 0.13 | extracted array |
+| VREF1 error 6.5 ns after the MSB group draws its charge | ref_settling | 0.24 mV | 0.040 | 0.095 | 0.102 | schematic |
 | Logic testbench around the model, failures | logic_bench | 0 | 0 | | | RTL and model |
 | Unknown outputs after RESET in Icarus | logic_reset | 0 | 0 | | | RTL |
 | Setup slack, slow and fast corners, 5 % derate | logic_flow | 0 ns | 0.149 | | | routed logic |
@@ -79,32 +79,42 @@ best-case passives).
 
 The logic rows run once, at the flow's own Liberty corners (slow 1.08 V at
 125 C, fast 1.32 V at -40 C), and are printed in the tt column. Every binding
-row is met except kickback_reference, which stands in signoff/pending with
-three recorded attempts, so sar_adc ends in SIGNOFF OPEN. The comparator noise
-stretch row is met at every corner since the noise deck refers the noise to
-the comparator's own pins instead of the far side of its 1 kohm sources.
+row is met, so sar_adc ends in SIGNOFF PASS. The comparator noise stretch
+figure is missed at tt and ff_hot: the integration of the cascoded comparator
+with its tail on through the conversion starts at the clock edge, and three
+attempts to recover it are recorded in doc/failures.rst and listed in
+signoff/pending.
+
+The comparator's tail conducts through the whole conversion, so the input
+pair's gate charge no longer follows the clock, and the pair is cascoded, so
+the integrator nodes' fall stays off its drains. The tail is off while the
+inputs are sampled and turns on 0.68 to 0.99 ns after SAMPLE falls, once the
+sampling switches are off: a pair that conducts at the sampling instant steers
+its current with the input, and its input capacitance then bent the held
+charge (an INL of 0.89 LSB at tt and a model DNL of 0.83 LSB, doc/failures.rst).
 
 The kickback figure is the largest differential top-plate excursion from the
-comparator clock's rising edge to the latch trip, for inputs within 1 LSB of
-threshold at 0.8 and 0.5 V common mode, after a decision of either sign. With
-the dummies' gates on VSS (make kickback_dummies, a patched copy) it reads
-0.049, 0.069 and 0.040 LSB at tt, ss_cold and ff_hot (run on 2026-12-23 on the
-design of this CI run) against 0.014 to 0.015 LSB as drawn, so the dummies
-cancel 63 to 78 % of the kick.
-The step left between decisions is printed apart as hold_step_lsb (0.005,
-0.001 and 0.028 LSB).
+comparator clock's rising edge to the latch trip for inputs within 1 LSB of
+threshold, the worse of two parts: the bottom plates on ideal references at
+0.8 and 0.5 V common mode after a decision of either sign (0.0015 to 0.0016
+LSB), and the bottom plates on both cdac_drivers and the reference buffer with
+groups 9 to 5 of one side on VSS, where the comparator's common-mode kick (0.81
+to 0.86 mV on the plates) returns through VREF1 onto the side still on it. The
+second part sets the row. With the dummies' gates on VSS (make
+kickback_dummies, a patched copy, run at commit d258db0) the first part reads
+0.016, 0.020 and 0.012 LSB at tt, ss_cold and ff_hot and the second 0.102,
+0.078 and 0.116 LSB: the dummies cancel 86 to 93 % of the differential kick
+but double the common-mode kick through their overlaps on the cascode nodes.
+In the kickback deck's reference path the operating point converges only by
+ngspice's transient fallback, as signoff notes.
 
-kickback_reference repeats that measurement with the bottom plates on both
-cdac_drivers and the reference buffer, in the state of the last decisions of
-a +-15/32 V input (groups 9 to 5 of one side on VSS). The comparator's input
-pair pulls both plates down by 12 to 14 mV while it integrates, that charge
-returns through VREF1 (about 300 ohm) and dips it by 3.2 to 4.9 mV, and only
-the side whose groups are still on VREF1 sees the dip. The plates then part by
-2.8 to 4.5 LSB, and 1 LSB inputs against the heavier side are decided wrong.
-Three attempts (decoupling on VREF1, a cascoded input pair) are recorded in
-doc/failures.rst. The error follows the switched weight, so the converter
-sees it mostly as gain: the DC codes stay within 0.66 LSB of their line, and
-the model takes the effect from its weight deck.
+carry_threshold bisects the comparator's threshold in place (extracted
+comparator and array, real drivers and reference buffer) in the state that
+decides each major carry and in the final-decision states of the codes on
+either side, and prints the largest change between them. `make carries`
+converted 25 inputs in 0.25 LSB steps across T(256), T(512) and T(768) at every
+corner on the whole macro and found no missing code; code 511 is 0.75 LSB wide
+and the others 1.00 to 1.25 LSB (doc/review_runs.rst).
 
 pd_current counts a node as floating when its power-down level follows its
 starting level and it reaches a MOS gate or a block port (the kit cells' pins
@@ -114,14 +124,15 @@ standard cells, cannot turn anything on and are printed apart as stack_nodes.
 
 The drawn array's own top-plate parasitic is 20 fF a side, far below the
 planned 160 fF, so four ring units a side are drawn as a top-plate trim. The
-span is then 1.04 Vpp and the gain error about -4 %. The narrowest span
-(1.038 Vpp at ff_hot) leaves 19 mV at each end, room for a 3-sigma comparator
-offset of 11.3 mV.
+span, measured with the comparator's tail off as at the sampling instant, is
+then 1.044 to 1.053 Vpp and the gain error about -5 %. The narrowest span
+(1.044 Vpp at ff_hot) leaves 22 mV at each end, room for a 3-sigma comparator
+offset of 13.0 mV.
 
 Under mismatch (make dc_codes_mismatch, three fixed-seed samples at tt, about
 1030 to 1070 s of CPU each) the 16 DC inputs gave INL of 0.49 to 0.89 LSB and
 offsets of -2.6 to +3.2 LSB. These runs were made on the design before the
-top-plate trim and have not been repeated since:
+top-plate trim and the comparator's repair and have not been repeated since:
 
 | Run | Codes of +1, -1, +3, -3, ... +15, -15 /32 V | INL |
 |---|---|---|
@@ -151,9 +162,9 @@ codes that the model is compared with.
 | Model run (CI run above) | CPU |
 |---|---|
 | one 4096-point SNDR record | 0.1 s |
-| one 1024-code DNL ramp | 1.4 to 1.5 s |
-| characterisation at a corner (weights, offset, noise, kickback, memory) | 219 to 227 s |
-| characterisation of a mismatch sample (weights and divider only) | 56 s on average, 1113 s for all 20 |
+| one 1024-code DNL ramp | 1.2 to 2.0 s |
+| characterisation at a corner (weights, offset, noise, kickback, memory) | 223 to 235 s |
+| characterisation of a mismatch sample (weights and divider only) | 74 s on average, 1478 s for all 20 |
 
 ## Logic
 
@@ -199,14 +210,14 @@ under 0.80 ns (run at commit 9ce5387, doc/review_runs.rst).
 | bootstrap_switch | cells/bootstrap_switch.spice | top-plate sampling switch with a boosted gate, one per side |
 | cdac_array | cells/cdac_array.spice | 2 x 66 cap_cmim units of 20 fF, a top-plate trim of 4 units a side and a dummy ring (generated by scripts/gen_cdac_array.py) |
 | cdac_driver | cells/cdac_driver.spice | bottom-plate switches of one side: sg13_hv VREF1 switches behind level shifters, boosted gate discharge, pull-down released below the switch threshold |
-| comparator | cells/comparator.spice | integrating NMOS-input preamplifier, latch, kickback dummies, output hold latch |
+| comparator | cells/comparator.spice | integrating NMOS-input preamplifier with a cascoded pair and a tail that conducts through the conversion (off while sampling, pin EN), latch, kickback dummies on the cascode nodes, output hold latch |
 | ref_opamp | cells/ref_opamp.spice | Miller-compensated two-stage op-amp on sg13_hv |
 | ref_follower | cells/ref_follower.spice | replica follower in the loop, gate RC filter, two output followers on VREF1 |
 | ref_divider | cells/ref_divider.spice | eight matched rppd segments with taps at 1/2, 1/4 and 1/8 |
 | bias_gen | cells/bias_gen.spice | self-biased current reference, start-up path, BIASOK delayed until the currents have settled, power-down switches released from a 5 ns copy of PDH |
 | level_shifter | cells/level_shifter.spice | PD to VDDA levels, powers up in power-down while VDD is absent (6 um power-up cap in the PD shifter); each pull-down lets go only after the other side has switched |
 | ref_buffer | cells/ref_buffer.spice | op-amp, follower and both dividers |
-| sar_adc | cells/sar_adc.spice | the macro, with sg13g2_lgcp_1 clock gates and one sg13g2_nor3_1 comparator clock |
+| sar_adc | cells/sar_adc.spice | the macro, with sg13g2_lgcp_1 clock gates, one sg13g2_nor3_1 comparator clock, and the comparator's tail enable from SAMPLE through an sg13g2_inv_1 and two sg13g2_dlygate4sd3_1 |
 | sar_logic | rtl/sar_logic.sv | frame sequencer, SAR register, output register, wake-up counter |
 | sar_adc_model | model/sar_adc_model.sv | real-number model of the macro with sar_logic inside |
 
@@ -247,13 +258,17 @@ extraction, and the groups agree within 0.17% per unit.
 
 ![comparator](doc/comparator_layout.png)
 
-The comparator (971 um2) is mirrored about the horizontal axis, with each net's
-partner in the other half. The input row interdigitates the two 5 um fingers of
-each input device and the 2.5 um fingers of the kickback dummies about a common
-centroid, and INP, INN, fn and fp swap tracks where they cross the axis. The
-extracted wiring on INP and INN is 14.2 fF each (0.002 fF apart), on fn and fp
-18.0 and 17.8 fF, and on the latch nodes 9.0 fF each. The systematic offset of
-the extraction is 0.15 mV at 0.8 V common mode.
+The comparator (751 um2, 38.7 x 19.4 um) is mirrored about the horizontal
+axis, with each net's partner in the other half. The input row is a
+cross-coupled quad of the two 5 um fingers of each input device with the
+2.5 um fingers of the kickback dummies at its ends; the gates leave it upwards
+to the input tracks and the drains downwards to the cascode nodes, so the
+input tracks have no drain wiring within 5 um, and ground verticals beside
+the inputs give both the same neighbours. The 6 um integrating capacitors lie
+over the quad. In the extraction of commit bb9abcd (before the tail's gate
+became the pin EN, which changed only that gate's strip) the wiring on INP and
+INN is 9.3 fF each, on fn and fp 7.3 fF, on cn and cp 7.1 fF, and each input
+couples 0.17 fF to the cascode nodes and 0.01 fF to the integrator nodes.
 
 ## Setting up and running
 
@@ -286,6 +301,7 @@ sign-off configuration. Their results are in doc/review_runs.rst.
 | `make vdda_late` | wake-up with VDDA 3 us late |
 | `make stress` | largest terminal voltages in a whole-macro wake-up at ff_hot |
 | `make kickback_dummies` | kickback on a patched copy with the comparator's dummy gates on VSS |
+| `make carries` | 25 whole-macro conversions stepped by 0.25 LSB across each of T(256), T(512) and T(768) at every corner, with the model's codes beside them (CARRY_JOBS=2 parallel runs by default, about 30 minutes of CPU a run) |
 | `make pd_edge_sweep` | PD and RESET edges at 36 offsets across a CLKB period, routed logic with its SDF delays |
 
 ## Sign-off
@@ -301,42 +317,40 @@ group 8's track (LVS of the array), the divider's quarter tap one segment too
 high (sndr, 51.1 to 51.3 dB in the CI run above) and the wake count
 running while BIASOK is low (logic_bench).
 
-In the CI run above comparator and cdac_array ended in SIGNOFF PASS, and
-sar_adc in SIGNOFF OPEN, because kickback_reference misses its 0.25 LSB and
-stands in signoff/pending; every other row of sar_adc passed, and its faults
-were caught. .ci/run exited with 0. A release cannot be cut while that row is
-open. `signoff run signoff/sar_adc.toml --release` ended in SIGNOFF PASS at
-commit 0ca325f, before the kickback_reference row existed, and has not been
-run since.
+In the CI run above comparator, cdac_array and sar_adc ended in SIGNOFF PASS,
+every fault was caught, and .ci/run exited with 0. signoff/pending still lists
+the project's own open items (the missed comparator noise stretch figure, the
+hv transient overshoot, the slow supply order and the CI cost), which gate
+nothing. `signoff run signoff/sar_adc.toml --release` ended in SIGNOFF PASS at
+commit 0ca325f and has not been run since.
 
 ## CPU time
 
 Each ngspice run uses one thread. The table gives the elapsed time of each
-bench in the whole `signoff run` of .ci/run above, where eight jobs shared the
-machine's eight cores, so each figure is higher than on a quiet core. For
-dc_codes and the model it is the time that the bench's command reports for
-its simulations.
+bench's run folder in the whole `signoff run` of .ci/run above (from the
+times of its first and last files), where eight jobs shared the machine's
+eight cores, so each figure is higher than on a quiet core.
 
 | Bench | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| dc_codes (whole macro, cosimulated logic, then the model's characterisation) | 3.29 us | 1181 s | 1198 s | 1128 s |
-| wakeup (whole macro, cosimulated logic) | 3.0 us | 783 s | 755 s | 696 s |
-| pd_current (whole macro, gate-level logic, three runs) | 3 x 0.5 us | 368 s | 438 s | 385 s |
-| power (whole macro, gate-level logic, reltol 1e-4) | 0.885 us | 919 s | | |
-| model (characterisation and model) | | 225 s | 229 s | 221 s |
-| model, 20 mismatch samples at tt | | 1113 s in all | | |
-| kickback | | 71 s | 75 s | 75 s |
-| kickback, 10 mismatch samples at tt | | 665 s in all | | |
-| kickback_reference | | 101 s | 108 s | 68 s |
-| cdac_settling (the corner and its 1.08 V, 3.0 V, 85 C case) | | 29 s | 33 s | 29 s |
+| dc_codes (whole macro, cosimulated logic, then the model's characterisation) | 3.29 us | 1651 s | 1693 s | 1568 s |
+| wakeup (whole macro, cosimulated logic) | 3.0 us | 1145 s | 1177 s | 1101 s |
+| pd_current (whole macro, gate-level logic, three runs) | 3 x 0.5 us | 508 s | 587 s | 540 s |
+| power (whole macro, gate-level logic, reltol 1e-4) | 0.885 us | 1237 s | | |
+| carry_threshold | | 453 s | 604 s | 471 s |
+| model (characterisation and model) | | 227 s | 239 s | 230 s |
+| model, 20 mismatch samples at tt | | 1520 s in all | | |
+| kickback (ideal references and the reference path) | | 207 s | 204 s | 188 s |
+| kickback, 10 mismatch samples at tt | | 1561 s in all | | |
+| cdac_settling (the corner and its 1.08 V, 3.0 V, 85 C case) | | 87 s | 82 s | 82 s |
 | logic_flow (stock flow, two cores) | | about 75 s of wall time | | |
-| other benches, all corners together | | 443 s | | |
+| other benches, all corners together | | 787 s | | |
 
-That CI run took 2367 s of wall time and 206.4 minutes of CPU (user and
+That CI run took 3099 s of wall time and 316.5 minutes of CPU (user and
 system time of .ci/run and its children). Both miss their aims, 30 minutes of
-wall time on eight cores and 200 minutes of CPU, which keep a two-core machine
-inside CI's 120 minutes, and the miss is listed in signoff/pending. Against
-the run at commit 0ca325f (1694 s, 171.0 minutes) the power bench at the
-sign-off reltol, the wake-up that runs to 3 us with one frame more, the
-memory deck in each characterisation and the reference-path kickback bench
-added the most.
+wall time on eight cores and 200 minutes of CPU, and on a two-core machine
+the run would take about 158 minutes, past CI's limit of 120 minutes; the miss
+is listed in signoff/pending. Against the run at commit 30e9a43 (2367 s, 206.4
+minutes) the carry_threshold bench at every corner, the kickback deck's
+reference path in every corner and mismatch sample and the longer whole-macro
+runs under a fuller machine added the most; no bench was cut to meet it.
