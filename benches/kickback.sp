@@ -31,8 +31,8 @@ vddc vddc 0 {vdd}
 
 * comparator and array, common to both parts
 xdut topp topn clk tailen outp outn vdd 0 comparator
-* The tail enable falls as SAMPLE rises and rises 0.7 ns after SAMPLE falls, the earliest edge of the
-* macro's inverter and two delay cells (0.68 ns at ff_hot), from 200 ohm as the other controls. With
+* The tail enable falls as SAMPLE rises and rises 0.7 ns after SAMPLE falls, near the earliest edge of the
+* macro's inverter and two delay cells (0.62 ns at ff_hot), from 200 ohm as the other controls. With
 * the kit's cells themselves in the deck, the operating point of the reference path does not converge
 * (gmin and source stepping fail).
 rtailen tailenin tailen 200

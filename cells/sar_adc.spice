@@ -20,8 +20,9 @@ xdrivern SWN9 SWN8 SWN7 SWN6 SWN5 SWN4 SWN3 SWN2 SWN1 BN9 BN8 BN7 BN6 BN5 BN4 BN
 + VREF1 VREF2N VREF3N VREF4N VDD VDDA VSS cdac_driver
 
 * comparator, its tail off while SAMPLE is high
-* TAILEN rises 0.68 to 0.99 ns after SAMPLE falls (ff_hot to ss_cold), where the sampling switches'
-* gates are below their input plus 0.35 V after 0.19 to 0.33 ns, so the tail's charge is drawn from
+* TAILEN passes 0.4 V 0.62 to 0.94 ns after SAMPLE falls through 0.6 V (ff_hot to ss_cold), and the
+* sampling switch's gate is below its input plus 0.35 V 0.14 to 0.29 ns after it (a bench of one
+* switch with 1.5 pF and this chain, inputs of 0.25 and 0.9 V), so the tail's charge is drawn from
 * plates already held. Decision 1 follows 8 ns later. One delay cell left 0.16 ns of that margin.
 xcomparator TOPP TOPN CLKC TAILEN COMPP COMPN VDD VSS comparator
 xsampleinv SAMPLEB SAMPLE VDD VSS sg13g2_inv_1

@@ -168,7 +168,7 @@ CLKB.
        off.
    * - 2
      - SAMPLE falls at the rising edge (the sampling instant). The
-       comparator's tail turns on 0.68 to 0.99 ns later, once the sampling
+       comparator's tail turns on 0.62 to 0.94 ns later, once the sampling
        switches are off. Decision 1 is made while CLKB is low.
    * - 3 to 11
      - At each rising edge the last decision is registered and one group of

@@ -277,7 +277,7 @@ exist yet.
      - The comparator's tail conducts through the whole conversion and the
        input pair is cascoded, so its gate charge no longer follows the
        clock and the integrator nodes' fall stays off its drains. The tail
-       is off while the inputs are sampled and turns on 0.68 to 0.99 ns
+       is off while the inputs are sampled and turns on 0.62 to 0.94 ns
        after SAMPLE falls, through an inverter and two delay cells, because
        a pair that conducts at the sampling instant steers its current with
        the input and its input capacitance then bends the held charge (an

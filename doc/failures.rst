@@ -437,7 +437,7 @@ Comparator input capacitance with the tail always on
    0.83 LSB over the 20 mismatch samples, over the specification's 0.7 LSB
    (the CI run at commit 46517ca). The tail's gate now follows SAMPLE
    through an inverter and two delay cells, so the tail is off at the
-   sampling instant and conducts through the conversion from 0.68 to 0.99 ns
+   sampling instant and conducts through the conversion from 0.62 to 0.94 ns
    after SAMPLE falls, once the sampling switches are off. The held charge
    is that of the pair off, linear in the input, and the charge that the
    pair draws when its tail turns on is equal on both plates whenever they

@@ -88,7 +88,7 @@ signoff/pending.
 The comparator's tail conducts through the whole conversion, so the input
 pair's gate charge no longer follows the clock, and the pair is cascoded, so
 the integrator nodes' fall stays off its drains. The tail is off while the
-inputs are sampled and turns on 0.68 to 0.99 ns after SAMPLE falls, once the
+inputs are sampled and turns on 0.62 to 0.94 ns after SAMPLE falls, once the
 sampling switches are off: a pair that conducts at the sampling instant steers
 its current with the input, and its input capacitance then bent the held
 charge (an INL of 0.89 LSB at tt and a model DNL of 0.83 LSB, doc/failures.rst).
