@@ -195,7 +195,9 @@ conversion, D keeps its last code and READY falls at once.
 After PD falls, the bias generator starts and raises BIASOK once its output
 currents are within 0.5 % of their final values (0.20 to 0.30 us after PD),
 and the reference loop settles. The wake-up counter counts frames only while BIASOK is high and
-raises READY with the code of the sixth counted frame. READY falls at once when
+raises READY with the code of the sixth counted frame. The wake-up time of
+the results holds for PD falling 150 ns before a rising CLKS edge; at other
+phases READY can come up to one frame (200 ns) later. READY falls at once when
 BIASOK falls (for example when VDDA is lost). RESET clears D, READY and the
 wake-up count at once, and its release is synchronised by two flip-flops on the
 gated CLKB.
@@ -278,7 +280,8 @@ every binding row met.
      - 1
      - 0
      - model and transistors
-   * - Wake-up, PD falling to READY
+   * - Wake-up, PD falling to READY, for PD falling 150 ns before a rising
+       CLKS edge; at other phases READY can come up to one frame (200 ns) later
      - 2 us
      - 1.560
      - 1.560

@@ -9,7 +9,8 @@ whole-macro landing added findings 11 to 15, and the review of the drawn-core
 landing added findings 16 to 22. The review of the model and logic landing
 added findings 23 to 28, of which 23 and 28 are in the table. Findings 24 to
 27 (the model's threshold per decision state, the documents, the model's
-wake-up parameters and the CI cost) are not covered yet. The last column
+wake-up parameters and the CI cost) are not covered yet. A reading of the
+documents added finding 29. The last column
 names the test or run that covers the finding, and says where that does not
 exist yet.
 
@@ -309,3 +310,10 @@ exist yet.
        every corner. The reference-path part of kickback takes the tail
        enable from a source, since its operating point does not converge
        with the kit's delay cells in the deck.
+   * - 29
+     - The wake-up time was given as one figure, though READY can come a
+       frame later when PD falls at another phase of CLKS.
+     - low
+     - README and datasheet state the phase the figure holds for, and the
+       frame more at other phases.
+     - The wake-up rows of both tables and the datasheet's power-down section.

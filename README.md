@@ -48,7 +48,7 @@ best-case passives).
 | Worst DNL over 20 mismatch samples | model | 0.7 LSB | 0.48 | | | model |
 | SNDR at -0.5 dBFS near Nyquist | model | 54 dB | 58.91 | 58.89 | 58.05 | model |
 | SFDR at -0.5 dBFS near Nyquist (stretch) | model | 65 dB | 78.35 | 75.22 | 77.36 | model |
-| Wake-up, PD falling to READY | wakeup | 2 us | 1.560 | 1.560 | 1.560 | extracted core, schematic rest |
+| Wake-up, PD falling to READY, for PD falling 150 ns before a rising CLKS edge; at other phases READY can come up to one frame (200 ns) later | wakeup | 2 us | 1.560 | 1.560 | 1.560 | extracted core, schematic rest |
 | First READY code against the code 1 us later | wakeup | 1 LSB | 0 | 0 | 0 | extracted core, schematic rest |
 | Power-down current, both rails | pd_current | 5 uA | | | 3.12 | gate-level logic |
 | Power-down nodes that follow their start and reach a gate or port | pd_current | 0 | 0 | 0 | 0 | gate-level logic |
