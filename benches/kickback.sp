@@ -3,7 +3,8 @@ comparator kickback on the sampled top plates, with ideal references and through
 * Decision 1 sees a dropped group of known side, so it takes a known sign, and the group returns
 * before decision 2, which sees the sampled input again. Kickback is the largest differential
 * top-plate excursion from the comparator clock's rising edge to the latch trip in decisions 2 and 3,
-* for inputs of +-0.25 and +-1 LSB.
+* for inputs of +-0.25 and +-1 LSB. The latch has tripped where lp and ln are VDD/2 apart; where
+* lp+ln crosses VDD/2 both are still near 0.3 V and equal, and the preamplifier still integrates.
 *
 * Part 1 (path=0) holds the bottom plates on ideal references through 50 ohm, at 0.8 and 0.5 V common
 * mode, after a decision 1 of each sign; group 7 drops. The step of the floating plates between
@@ -31,10 +32,11 @@ vddc vddc 0 {vdd}
 
 * comparator and array, common to both parts
 xdut topp topn clk tailen outp outn vdd 0 comparator
-* The tail enable falls as SAMPLE rises and rises 0.7 ns after SAMPLE falls, near the earliest edge of the
-* macro's inverter and two delay cells (0.62 ns at ff_hot), from 200 ohm as the other controls. With
-* the kit's cells themselves in the deck, the operating point of the reference path does not converge
-* (gmin and source stepping fail).
+* The tail enable rises 0.7 ns after SAMPLE falls, near the earliest edge of the macro's inverter and
+* two delay cells (0.62 ns at ff_hot), and falls as SAMPLE rises, from 200 ohm as the other controls.
+* It is low at time zero, as it is in the macro while the inputs are sampled, so that the operating
+* point has the tail off. With the kit's cells themselves in the deck, the operating point of the
+* reference path does not converge (gmin and source stepping fail).
 rtailen tailenin tailen 200
 xarray topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 0 cdac_array
 
@@ -71,7 +73,7 @@ vinn sinn 0 {vcm - vdiff/2}
 
 * sampling for one cycle, up to the edge of the bit clock that starts decision 1
 vsample samplein 0 pulse(0 {vdd} 0 100p 100p 16.567n 1)
-vtailen tailenin 0 pulse({vdd} 0 0 100p 100p 17.267n 1)
+vtailen tailenin 0 pwl(0 0 17.367n 0 17.467n {vdd})
 
 vpd pdin 0 0
 rpd pdin pd 200
@@ -130,7 +132,7 @@ vinp sinp 0 pwl(0 {vcm + d0/2} 66.667n {vcm + d0/2} 66.767n {vcm + d1/2} 133.333
 vinn sinn 0 pwl(0 {vcm - d0/2} 66.667n {vcm - d0/2} 66.767n {vcm - d1/2} 133.333n {vcm - d1/2}
 + 133.433n {vcm - d2/2} 200n {vcm - d2/2} 200.1n {vcm - d3/2})
 vsample samplein 0 pulse(0 {vdd} 0 100p 100p 16.567n 66.667n)
-vtailen tailenin 0 pulse({vdd} 0 0 100p 100p 17.267n 66.667n)
+vtailen tailenin 0 pulse(0 {vdd} 17.367n 100p 100p 49.2n 66.667n)
 
 * switch controls from 200 ohm, high for VSS; the heavy side changes once decision 3 of frame 1
 * has been taken
@@ -215,12 +217,12 @@ foreach cm 0.8 0.5
         end
 
         let vd = v(topp) - v(topn)
-        let latch = v(xdut.lp) + v(xdut.ln)
+        let split = abs(v(xdut.lp) - v(xdut.ln))
         let half = v(vdd)[0]/2
 
         * decision 1 after SAMPLE falls is the previous one, which must take the sign of the dropped group
         meas tran clk1 when v(clk)=$&half rise=1 td=17.667n
-        meas tran trip1 when latch=$&half rise=1 td=$&clk1
+        meas tran trip1 when split=$&half rise=1 td=$&clk1
         let settled = trip1 + 1n
         meas tran lp1 find v(xdut.lp) at=$&settled
         meas tran ln1 find v(xdut.ln) at=$&settled
@@ -245,7 +247,7 @@ foreach cm 0.8 0.5
             end
           end
           if k < 4
-            meas tran tripk when latch=$&half rise=1 td=$&clkk
+            meas tran tripk when split=$&half rise=1 td=$&clkk
             let excursion = abs(vd - vdstart)
             meas tran peak max excursion from=$&clkk to=$&tripk
             if peak/lsb > kick
@@ -306,7 +308,7 @@ end
 
 let vd = v(topp) - v(topn)
 let vc = (v(topp) + v(topn))/2
-let latch = v(xdut.lp) + v(xdut.ln)
+let split = abs(v(xdut.lp) - v(xdut.ln))
 let half = v(vdd)[0]/2
 
 meas tran vref1_quiet find v(vref1) at=16.667n
@@ -348,7 +350,7 @@ while f < 4
 
   * decision 1 goes against the sampled sign, decision 3 follows decision 2
   meas tran clk1 when v(clk)=$&half rise=1 td=$&from
-  meas tran trip1 when latch=$&half rise=1 td=$&clk1
+  meas tran trip1 when split=$&half rise=1 td=$&clk1
   let settled = trip1 + 1n
   meas tran lp1 find v(xdut.lp) at=$&settled
   meas tran ln1 find v(xdut.ln) at=$&settled
@@ -368,7 +370,7 @@ while f < 4
   let k = 2
   while k < 4
     meas tran clkk when v(clk)=$&half rise=$&k td=$&from
-    meas tran tripk when latch=$&half rise=1 td=$&clkk
+    meas tran tripk when split=$&half rise=1 td=$&clkk
     meas tran vdstart find vd at=$&clkk
     meas tran vcstart find vc at=$&clkk
     meas tran vrstart find v(vref1) at=$&clkk
