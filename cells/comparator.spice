@@ -12,7 +12,7 @@
 * made a cubic term of the held charge. With the tail off at the sampling instant, the held charge is
 * that of the pair off, linear in the input; the charge that the pair draws when the tail turns on is
 * equal on both plates whenever they are balanced, so no threshold moves with it.
-xtail tail EN VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ in triode, 50 to 180 uA over the corners and common modes; 3.9 ns decision at 0.5 V and ss_cold
+xtail tail EN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ in triode; with the clamps, 3.72 ns to decide at 0.5 V and ss_cold (1.5 um: 4.13 ns); wider shortens the integration and raises the noise
 * Each input device is two fingers of 5 um, drawn as a cross-coupled quad with the other input.
 xinp1 cn INP tail VSS sg13_lv_nmos w=5u l=0.25u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 2.5 um2 a side, the gate charge that the late fall of cn couples back scales with it
 xinp2 cn INP tail VSS sg13_lv_nmos w=5u l=0.25u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -20,7 +20,20 @@ xinn1 cp INN tail VSS sg13_lv_nmos w=5u l=0.25u ng=1 as=1.7p ad=1.7p ps=10.68u p
 xinn2 cp INN tail VSS sg13_lv_nmos w=5u l=0.25u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xcascn fn VDD cn VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=6.36u pd=5.76u $ cn moves about 5% of fn; wider or longer raises cn, so the cascode leaves saturation before the latch trips
 xcascp fp VDD cp VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=6.36u pd=5.76u
-xresetn fn CLK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4.76u $ holds fn within 60 mV of VDD against the static tail current
+* Cascode clamps. With the tail on through the decision, fn and fp fall on past the point where the
+* cascodes leave saturation, and cn and cp would follow them towards VSS before the latch trips. The
+* input pair's gate charge then grew with the fall (its overlaps and the dummies' channels), a
+* common-mode kick of about 3 mV on the top plates, which VREF1 returns unequally to the two sides:
+* 0.69 LSB of differential excursion before the trip. Each clamp feeds one cascode node from VDD once
+* the other side's integrator node has fallen by a threshold, about where the latch begins to move,
+* so the pair's current comes from the clamps, cn and cp stay within a few tens of mV of their level
+* and fn and fp stop near them. Driven from the other side, the clamps also regenerate: the side that
+* falls faster starves the other's cascode, which gives back the gain that a clamp takes from the
+* integrator. Driven from their own side they took that gain, and the comparator's threshold after
+* a rest moved by 0.19 LSB against the one after a decision (memory bench, tt).
+xclampn cn fp VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4.76u $ kick 0.05 LSB over the corners; 3 um let cn sag further, 2 um gave 0.18 LSB at tt
+xclampp cp fn VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4.76u
+xresetn fn CLK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4.76u $ holds fn within about 100 mV of VDD against the static tail current
 xresetp fp CLK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4.76u
 
 * integrating loads
@@ -77,7 +90,7 @@ xholdnp2 OUTN OUTP VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p
 
 * held in power-down (CLK low):
 * fn, fp by xresetn, xresetp to VDD
-* cn, cp by xcascn, xcascp from fn and fp
+* cn, cp by xcascn, xcascp from fn and fp; xclampn, xclampp are off with fn and fp at VDD
 * tail by xtail to VSS (EN is high in power-down), with the input pair off since the top plates are
 * clamped to VSS
 * clkb by xclkbp to VDD

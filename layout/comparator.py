@@ -112,7 +112,8 @@ def vertical(net, x, marks, mirror=True):
 
 # track heights of the latch row, gates below it and strips above
 G = {"ln": 0.5, "lp": 1.0, "clkb": 1.5, "fn": 2.0, "CLK": 2.5, "lpb": 3.0, "OUTN": 3.5}
-S = {"VSS": 5.8, "lp": 6.3, "lpb": 6.8, "holdp": 7.3, "OUTP": 7.8, "sp": 8.3, "VDD": 8.8, "fn": 9.3, "clkb": 9.8}
+S = {"VSS": 5.8, "lp": 6.3, "lpb": 6.8, "holdp": 7.3, "OUTP": 7.8, "sp": 8.3, "VDD": 8.8, "fn": 9.3, "clkb": 9.8,
+     "cp": 10.3}
 
 # input quad: two rows of one-finger devices, each row the other's mirror
 # row above the axis: dummy of INN, input of INP, input of INN, dummy of INP
@@ -154,14 +155,16 @@ vertical("cp", 7.0, [("cp", CP), ("cn", -CN)], mirror=False)
 for one in (input_inp, input_inn):
     draw(METAL1, one["s"][0] - 0.08, 0, one["s"][0] + 0.08, one["far"])
 TAIL_X = 7.5
-tail_cell = layout.create_cell("nmos", "SG13_dev", {"w": "1.5u", "l": "0.5u", "ng": "1"})
-place(tail_cell, TAIL_X, -0.75, mirror=False)
+TAIL_W = 2.0
+tail_cell = layout.create_cell("nmos", "SG13_dev", {"w": f"{TAIL_W:g}u", "l": "0.5u", "ng": "1"})
+place(tail_cell, TAIL_X, -TAIL_W / 2, mirror=False)
 tail_gate, tail_drain, tail_source = TAIL_X + 0.59, TAIL_X + 0.15, TAIL_X + 1.03
 draw(METAL1, input_inp["s"][0] - 0.08, -0.15, tail_drain + 0.08, 0.15, mirror=False)
-draw(GATPOLY, tail_gate - 0.25, 0.93, tail_gate + 0.25, 1.23)
-draw(CONT, tail_gate - 0.08, 1.0, tail_gate + 0.08, 1.16)
-draw(METAL1, tail_gate - 0.13, 0.95, tail_gate + 0.13, 1.6)
-label(METAL1, "EN", tail_gate, 1.4)
+TOP = TAIL_W / 2
+draw(GATPOLY, tail_gate - 0.25, TOP + 0.18, tail_gate + 0.25, TOP + 0.48)
+draw(CONT, tail_gate - 0.08, TOP + 0.25, tail_gate + 0.08, TOP + 0.41)
+draw(METAL1, tail_gate - 0.13, TOP + 0.2, tail_gate + 0.13, TOP + 0.85)
+label(METAL1, "EN", tail_gate, TOP + 0.65)
 
 # substrate tie beside the tail device, and the tail source up to the ground track
 ptap = layout.create_cell("ptap1", "SG13_dev", {"w": "0.78u", "l": "0.78u"})
@@ -217,38 +220,48 @@ label(METAL3, "CLK", 12.0, 0)
 
 # pmos of the integrator resets, the latch and the buffer, in a well across the axis
 ntap = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
-well(12.46, 20.92, 12.7, height=EDGE + 2.35)
+well(12.46, 23.02, 12.7, height=EDGE + 2.35)
 label(METAL1, "VDD", 13.2, 3.0)
-device("pmos", 14.5, 2.0, "VDD", "CLK", "fn", fingers=2)
-device("pmos", 16.6, 1.0, "sp", "fn", "lp", fingers=2)
-device("pmos", 18.2, 1.0, "VDD", "ln", "sp", fingers=2)
-device("pmos", 19.8, 1.12, "VDD", "lp", "lpb")
+# The cascode clamp sits beside the integrator reset, so that fn and cn reach it over a few
+# micrometres and add little to the integrating capacitance.
+device("pmos", 14.5, 2.0, "VDD", "fn", "cp", fingers=2)
+vertical("cp", 10.9, [("cp", CP), ("cp", S["cp"])])
+device("pmos", 16.6, 2.0, "VDD", "CLK", "fn", fingers=2)
+device("pmos", 18.7, 1.0, "sp", "fn", "lp", fingers=2)
+device("pmos", 20.3, 1.0, "VDD", "ln", "sp", fingers=2)
+device("pmos", 21.9, 1.12, "VDD", "lp", "lpb")
 
 # The latch nodes cross the axis in a gap of their own, clear of devices. A neighbour nearer to one
 # of them than to the other loads them unequally and gives the latch an offset.
-vertical("lp", 21.3, [("lp", G["lp"]), ("lp", S["lp"]), ("ln", -G["ln"])], mirror=False)
-vertical("ln", 22.3, [("ln", G["ln"]), ("lp", -G["lp"]), ("lp", -S["lp"])], mirror=False)
+vertical("lp", 23.4, [("lp", G["lp"]), ("lp", S["lp"]), ("ln", -G["ln"])], mirror=False)
+vertical("ln", 24.4, [("ln", G["ln"]), ("lp", -G["lp"]), ("lp", -S["lp"])], mirror=False)
 
 # nmos of the latch, its reset, the buffer and the hold latch
-device("nmos", 23.05, 1.0, "VSS", "ln", "lp")
-device("nmos", 24.1, 0.3, "VSS", "clkb", "lp")
-device("nmos", 25.15, 0.74, "VSS", "lp", "lpb")
-device("nmos", 26.2, 0.74, "VSS", "lpb", "holdp")
-device("nmos", 27.25, 0.74, "holdp", "OUTN", "OUTP")
-device("nmos", 28.3, 0.5, "VSS", "CLK", "clkb", mirror=False)
-vertical("lpb", 27.13, [("lpb", G["lpb"]), ("lpb", S["lpb"])])
-vertical("clkb", 28.18, [("clkb", S["clkb"]), ("clkb", G["clkb"]), ("clkb", -G["clkb"])], mirror=False)
+device("nmos", 25.15, 1.0, "VSS", "ln", "lp")
+device("nmos", 26.2, 0.3, "VSS", "clkb", "lp")
+device("nmos", 27.25, 0.74, "VSS", "lp", "lpb")
+device("nmos", 28.3, 0.74, "VSS", "lpb", "holdp")
+device("nmos", 29.35, 0.74, "holdp", "OUTN", "OUTP")
+device("nmos", 30.4, 0.5, "VSS", "CLK", "clkb", mirror=False)
+vertical("lpb", 29.23, [("lpb", G["lpb"]), ("lpb", S["lpb"])])
+vertical("clkb", 30.28, [("clkb", S["clkb"]), ("clkb", G["clkb"]), ("clkb", -G["clkb"])], mirror=False)
 
-vertical("OUTP", 29.85, [("OUTP", S["OUTP"]), ("OUTN", -G["OUTN"])], mirror=False)
-vertical("OUTN", 30.55, [("OUTN", G["OUTN"]), ("OUTP", -S["OUTP"])], mirror=False)
-label(METAL3, "OUTP", 29.85, 0)
-label(METAL3, "OUTN", 30.55, 0)
+# substrate tie on the axis beside the nmos row, within the latch-up distance of all of it
+place(ptap, 31.25, -0.39, mirror=False)
+draw(METAL1, 31.56, -0.15, 31.72, S["VSS"], mirror=False)
+via1(31.64, S["VSS"], mirror=False)
+track("VSS", S["VSS"], 31.64, mirror=False)
+
+vertical("OUTP", 31.95, [("OUTP", S["OUTP"]), ("OUTN", -G["OUTN"])], mirror=False)
+vertical("OUTN", 32.65, [("OUTN", G["OUTN"]), ("OUTP", -S["OUTP"])], mirror=False)
+label(METAL3, "OUTP", 31.95, 0)
+label(METAL3, "OUTN", 32.65, 0)
 
 # pmos of the hold latch and the latch clock
-well(31.0, 36.29, 35.05)
-device("pmos", 31.35, 1.12, "VDD", "lpb", "OUTP")
-device("pmos", 32.4, 1.12, "VDD", "OUTN", "OUTP")
-device("pmos", 33.45, 1.0, "VDD", "CLK", "clkb", mirror=False)
+well(33.1, 38.39, 37.15)
+device("pmos", 33.45, 1.12, "VDD", "lpb", "OUTP")
+device("pmos", 34.5, 1.12, "VDD", "OUTN", "OUTP")
+device("pmos", 35.55, 1.0, "VDD", "CLK", "clkb", mirror=False)
 
 # Metal2 tracks: each net's track spans its marks in both halves, so a track and its mirror image
 # are alike. Nets may share a height where their spans lie apart.
