@@ -48,8 +48,9 @@ rsample samplein sample 200
 xswp inp topp sample pd vdd 0 bootstrap_switch
 xswn inn topn sample pd vdd 0 bootstrap_switch
 
-* bit clock, high in the first half of each 16.667 ns cycle
-vclkb clkbin 0 pulse(0 {vdd} 0 100p 100p 8.233n 16.667n)
+* bit clock, high in the first half of each 16.667 ns cycle; it is high at time zero, so that the
+* comparator is in reset in the operating point, as it is in the macro while the inputs are sampled
+vclkb clkbin 0 pulse({vdd} 0 8.333n 100p 100p 8.233n 16.667n)
 rclkb clkbin clkb 100
 
 * clock gate as drawn in sg13g2_nor3_1: CLK is high while the bit clock and SAMPLE are both low
@@ -183,6 +184,11 @@ xwclk clk 0 cparasitic c=5f
 .endif
 
 .option method=gear
+* A 1 Tohm shunt on every node lets the operating point of the reference path converge by gmin
+* stepping in every mismatch sample; without it, some samples stopped at the first time point on the
+* deep-n-well diode of the P sampling switch's isolation box. It moves a floating top plate by less
+* than 0.0001 LSB over a frame.
+.option rshunt=1e12
 
 .control
 let lsb = 0.9765625m

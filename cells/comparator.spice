@@ -12,7 +12,7 @@
 * made a cubic term of the held charge. With the tail off at the sampling instant, the held charge is
 * that of the pair off, linear in the input; the charge that the pair draws when the tail turns on is
 * equal on both plates whenever they are balanced, so no threshold moves with it.
-xtail tail EN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ in triode; with the clamps, 3.72 ns to decide at 0.5 V and ss_cold (1.5 um: 4.13 ns); wider shortens the integration and raises the noise
+xtail tail EN VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ in triode, 50 to 180 uA over the corners and common modes; wider decides sooner but shortens the integration and raises the noise
 * Each input device is two fingers of 5 um, drawn as a cross-coupled quad with the other input.
 xinp1 cn INP tail VSS sg13_lv_nmos w=5u l=0.25u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 2.5 um2 a side, the gate charge that the late fall of cn couples back scales with it
 xinp2 cn INP tail VSS sg13_lv_nmos w=5u l=0.25u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -31,14 +31,14 @@ xcascp fp VDD cp VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=6.36u pd
 * falls faster starves the other's cascode, which gives back the gain that a clamp takes from the
 * integrator. Driven from their own side they took that gain, and the comparator's threshold after
 * a rest moved by 0.19 LSB against the one after a decision (memory bench, tt).
-xclampn cn fp VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4.76u $ kick 0.05 LSB over the corners; 3 um let cn sag further, 2 um gave 0.18 LSB at tt
-xclampp cp fn VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4.76u
+xclampn cn fp VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=4.36u pd=3.76u $ 0.045 to 0.062 LSB of kick over the corners; 2 um let cn sag to 0.18 LSB at tt (schematic)
+xclampp cp fn VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=4.36u pd=3.76u
 xresetn fn CLK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4.76u $ holds fn within about 100 mV of VDD against the static tail current
 xresetp fp CLK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4.76u
 
 * integrating loads
-xcintn fn VSS cap_cmim w=6u l=6u $ 54 fF, the integration time that holds the noise near 200 uV with the static tail
-xcintp fp VSS cap_cmim w=6u l=6u
+xcintn fn VSS cap_cmim w=6u l=7.2u $ 65 fF, the integration time that holds the noise near 200 uV with the static tail and the clamps
+xcintp fp VSS cap_cmim w=6u l=7.2u
 
 * kickback dummies
 * Each dummy is half an input device with drain and source on the other side's cascode node. Its two
@@ -55,13 +55,15 @@ xclkbp clkb CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 
 * latch
 * The falling integrator nodes feed the latch through pmos devices in series with the cross-coupled
-* pmos, so the latch draws no current before fn falls or after it has decided. The latch devices are
-* twice the width that the schematic alone needed, because the drawn wiring more than doubles the
-* load on lp and ln.
-xlatchpp sp ln VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=3.36u pd=2.76u $ on top so sp is tied to VDD in reset
-xlatchpn sn lp VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=3.36u pd=2.76u
-xinputp lp fn sp VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=3.36u pd=2.76u $ turns on once fn has fallen by a threshold
-xinputn ln fp sn VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=3.36u pd=2.76u
+* pmos, so the latch draws no current before fn falls or after it has decided. The nmos are twice
+* the width that the schematic alone needed, because the drawn wiring more than doubles the load on
+* lp and ln. The pmos are 4 um, because the clamps stop fn and fp near the cascode nodes, about
+* 0.6 V below VDD: with 2 um (and 4 um clamps, 6 um capacitors) the drawn comparator took 4.13 ns
+* to decide at 0.5 V and ss_cold.
+xlatchpp sp ln VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4.76u $ on top so sp is tied to VDD in reset
+xlatchpn sn lp VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4.76u
+xinputp lp fn sp VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4.76u $ turns on once fn has fallen by a threshold
+xinputn ln fp sn VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4.76u
 xlatchnp lp ln VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlatchnn ln lp VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xresetlp lp clkb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clears the latch while CLK is low

@@ -42,7 +42,8 @@ Block diagram
    * - comparator
      - Integrating NMOS-input preamplifier with a cascoded pair and a tail
        that conducts through the conversion and is off while the inputs are
-       sampled, latch, kickback dummies and an output hold latch.
+       sampled, cross-coupled pmos clamps that hold the cascode nodes through
+       the decision, latch, kickback dummies and an output hold latch.
    * - ref_opamp, ref_follower, ref_divider
      - Miller-compensated two-stage op-amp on sg13_hv, replica source
        followers with drains on VDD, and matched rppd dividers for the taps.
@@ -456,7 +457,7 @@ Layout
 
 .. figure:: comparator_layout.png
 
-   Comparator, 751 um2, mirrored about the horizontal axis, with the input
+   Comparator, 853 um2, mirrored about the horizontal axis, with the input
    devices and the kickback dummies in a cross-coupled quad.
 
 Views delivered

@@ -10,7 +10,7 @@ landing added findings 16 to 22. The review of the model and logic landing
 added findings 23 to 28, of which 23 and 28 are in the table. Findings 24 to
 27 (the model's threshold per decision state, the documents, the model's
 wake-up parameters and the CI cost) are not covered yet. A reading of the
-documents added finding 29. The last column
+documents added finding 29, and a review of the kickback deck finding 30. The last column
 names the test or run that covers the finding, and says where that does not
 exist yet.
 
@@ -317,3 +317,10 @@ exist yet.
      - README and datasheet state the phase the figure holds for, and the
        frame more at other phases.
      - The wake-up rows of both tables and the datasheet's power-down section.
+   * - 30
+     - Windows ended before the latch trip; at the trip the plates moved
+       0.69 to 0.71 LSB.
+     - high
+     - Windows end at the trip; cross-coupled pmos clamps hold the cascode
+       nodes.
+     - kickback and kickback_mismatch in CI.

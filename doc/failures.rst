@@ -632,3 +632,36 @@ Reference path without a first time point in a mismatch sample
    defined path. In sample 9 the comparator's offset kept decision 1 on the
    sampled sign against the 8 LSB of group 4, which the part now counts
    (kick_first_kept_sign) instead of refusing the run.
+   With the clamped comparator, samples 2, 8 and 9 stopped the same way,
+   and samples 2 and 9 still did with the comparator in reset and its tail
+   off in the operating point. A 1 Tohm shunt on every node (.option rshunt=1e12) lets gmin
+   stepping converge at every corner and in all ten samples.
+
+Common-mode kick growing until the latch trips
+   The kickback deck ended each window where lp+ln crossed VDD/2. There lp
+   and ln are both near 0.3 V and still equal, the preamplifier still
+   integrates, and the latch trips 0.4 to 1.3 ns later. Ended at the trip,
+   where lp and ln are VDD/2 apart, the reference-path part read 0.69, 0.71
+   and 0.71 LSB at tt, ss_cold and ff_hot (drawn comparator). With the tail on
+   through the decision, fn and fp fell past the cascodes' saturation, cn and
+   cp followed them towards VSS, and the gate charge of the input pair and
+   the dummies grew with the fall: about 3 mV of common-mode kick on the top
+   plates at the trip, which VREF1 returned unequally to the two sides.
+   Tried on the schematic comparator in the same deck at tt: an nmos clamp
+   from VDD on each cascode node with its gate on VDD took up to 44 % of the
+   integrator's current (2.2 ns to the trip, and decisions against a
+   0.25 LSB input); a clamp switched by a detector on fn and fp came on too
+   late (0.21 LSB); a cascode gate held at 0.9 V by an ideal source, as a
+   trial of the path only, gave 0.19 LSB and leaves the pair no headroom at
+   0.8 V common mode; pmos clamps driven from their own side's integrator
+   node gave 0.05 LSB, but the drawn comparator's threshold after a rest
+   then moved 0.19 LSB from the one after a decision. Kept: pmos clamps from
+   VDD onto each cascode node, driven from the other side's integrator node,
+   which regenerate instead of taking the integrator's gain. The latch pmos
+   went to 4 um and the integrating capacitors to 6 x 7.2 um, so that the
+   decision at 0.5 V and ss_cold (3.78 ns) and the noise estimate at ss_cold
+   (191 uV) stay within their limits; a wider tail decided sooner but raised
+   the noise. The deck's tail enable is low at time zero, since with the
+   clamps the operating point of the reference-path part at ss_cold did not
+   converge with the tail on. The drawn comparator now reads 0.045 to
+   0.062 LSB at the trip.

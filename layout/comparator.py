@@ -155,7 +155,7 @@ vertical("cp", 7.0, [("cp", CP), ("cn", -CN)], mirror=False)
 for one in (input_inp, input_inn):
     draw(METAL1, one["s"][0] - 0.08, 0, one["s"][0] + 0.08, one["far"])
 TAIL_X = 7.5
-TAIL_W = 2.0
+TAIL_W = 1.5
 tail_cell = layout.create_cell("nmos", "SG13_dev", {"w": f"{TAIL_W:g}u", "l": "0.5u", "ng": "1"})
 place(tail_cell, TAIL_X, -TAIL_W / 2, mirror=False)
 tail_gate, tail_drain, tail_source = TAIL_X + 0.59, TAIL_X + 0.15, TAIL_X + 1.03
@@ -183,7 +183,7 @@ gate_to(cascode, "VDD", S["VDD"])
 
 # integrating capacitors over the quad, bottom plate on the ground track, top plate on the
 # integrator node through a strap of TopMetal1 and an island of Metal5
-cmim = layout.create_cell("cmim", "SG13_dev", {"w": "6u", "l": "6u"})
+cmim = layout.create_cell("cmim", "SG13_dev", {"w": "6u", "l": "7.2u"})
 place(cmim, 0, 2.1)
 PLATE_X, FN_X, FN_Y = 6.2, 11.5, 5.1
 track("VSS", S["VSS"], PLATE_X)
@@ -224,11 +224,11 @@ well(12.46, 23.02, 12.7, height=EDGE + 2.35)
 label(METAL1, "VDD", 13.2, 3.0)
 # The cascode clamp sits beside the integrator reset, so that fn and cn reach it over a few
 # micrometres and add little to the integrating capacitance.
-device("pmos", 14.5, 2.0, "VDD", "fn", "cp", fingers=2)
+device("pmos", 14.5, 1.5, "VDD", "fn", "cp", fingers=2)
 vertical("cp", 10.9, [("cp", CP), ("cp", S["cp"])])
 device("pmos", 16.6, 2.0, "VDD", "CLK", "fn", fingers=2)
-device("pmos", 18.7, 1.0, "sp", "fn", "lp", fingers=2)
-device("pmos", 20.3, 1.0, "VDD", "ln", "sp", fingers=2)
+device("pmos", 18.7, 2.0, "sp", "fn", "lp", fingers=2)
+device("pmos", 20.3, 2.0, "VDD", "ln", "sp", fingers=2)
 device("pmos", 21.9, 1.12, "VDD", "lp", "lpb")
 
 # The latch nodes cross the axis in a gap of their own, clear of devices. A neighbour nearer to one
