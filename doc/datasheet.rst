@@ -206,14 +206,14 @@ gated CLKB.
 .. figure:: wakeup.png
 
    PD, READY, VREF1 and the code D in a wake-up at tt with a +15/32 V input
-   (transistors, wake-up run at commit d258db0, whose circuits and deck are
-   those of commit c2dbafe; READY rises 1.560 us after PD).
+   (transistors, a wakeup run at tt on commit cb057ea, which keeps its
+   waveform; READY rises 1.560 us after PD).
 
 Results
 -------
 
 Every figure below comes from the whole sign-off run of the CI script on a
-clean clone at commit c2dbafe on 2026-12-24. Transistor figures simulate the
+clean clone at commit cb057ea on 2026-12-25. Transistor figures simulate the
 comparator and the capacitor array from their extracted layouts (capacitance
 only) and the other blocks as schematics with junction areas and estimated
 wire loads. Model figures come from the real-number model with parameters
@@ -240,40 +240,40 @@ every binding row met.
    * - Top-plate kickback per decision, worse of ideal references and the
        reference path
      - 0.25 LSB
-     - 0.168
-     - 0.120
-     - 0.173
+     - 0.056
+     - 0.045
+     - 0.062
      - transistors
    * - Kickback, worst of 10 mismatch samples
      - 0.25 LSB
-     - 0.185
+     - 0.056
      -
      -
      - transistors
    * - Threshold change between the states of a major carry and the final
        decisions beside it
      - 0.25 LSB
-     - 0.020
-     - 0.221
-     - 0.021
+     - 0.009
+     - 0.134
+     - 0.008
      - transistors
    * - Worst DNL over 20 mismatch samples
      - 0.7 LSB
-     - 0.48
+     - 0.49
      -
      -
      - model
    * - SNDR at -0.5 dBFS near Nyquist
      - 54 dB
      - 58.9
-     - 58.9
-     - 58.1
+     - 59.0
+     - 57.9
      - model
    * - SFDR at -0.5 dBFS near Nyquist (stretch)
      - 65 dB
-     - 78.4
-     - 75.2
-     - 77.4
+     - 78.2
+     - 75.0
+     - 77.8
      - model
    * - Model against transistors, 16 DC codes
      - 1 LSB
@@ -298,7 +298,7 @@ every binding row met.
      - 5 uA
      -
      -
-     - 3.12
+     - 3.13
      - transistors, gate-level logic
    * - Floating power-down nodes
      - 0
@@ -308,7 +308,7 @@ every binding row met.
      - transistors, gate-level logic
    * - Power at 5 MS/s, both rails
      - 1.0 mW
-     - 0.594
+     - 0.633
      -
      -
      - transistors, gate-level logic
@@ -326,9 +326,9 @@ every binding row met.
      - transistors
    * - Comparator input noise at its pins, from .noise (stretch)
      - 200 uV
-     - 214 (missed)
-     - 199
-     - 271 (missed)
+     - 217 (missed)
+     - 191
+     - 284 (missed)
      - transistors
    * - Logic testbench failures
      - 0
@@ -390,7 +390,7 @@ takes 0.65 ns at the slow corner.
      - transistors
    * - Comparator offset, sigma of 20 mismatch samples, worse of 0.8 and
        0.5 V common mode
-     - 4.32 mV
+     - 2.79 mV
      -
      -
      - transistors
@@ -406,11 +406,15 @@ takes 0.65 ns at the slow corner.
      - transistors
 
 The narrowest span (1.044 Vpp) leaves 22 mV at each end, room for a 3-sigma
-comparator offset (13.0 mV), so neither end code is lost to offset.
+comparator offset (8.4 mV), so neither end code is lost to offset.
 
-The kickback through the reference path is the comparator's common-mode kick
-(0.81 to 0.86 mV on both plates while it integrates) returning through VREF1
-onto the side whose groups are still on VREF1. Conversions stepped by
+Kickback is the largest differential top-plate excursion from the comparator
+clock's rising edge to the latch trip, where the latch nodes are VDD/2 apart.
+Through the reference path it is the comparator's common-mode kick (0.22 to
+0.27 mV on both plates up to the trip) returning through VREF1 onto the side
+whose groups are still on VREF1. The comparator's cross-coupled clamps hold
+its cascode nodes, and with them the input pair's gate charge, until the
+latch trips. Conversions stepped by
 0.25 LSB across T(256), T(512) and T(768) at every corner showed no missing
 code, with code 511 0.75 LSB wide and the others 1.00 to 1.25 LSB (make
 carries, review runs).
@@ -418,27 +422,27 @@ carries, review runs).
 .. figure:: dc_codes.png
 
    Codes and distance from the best-fit line of the 16 DC conversions at the
-   three corners (transistors, CI run at commit c2dbafe).
+   three corners (transistors, CI run at commit cb057ea).
 
 .. figure:: model_dnl.png
 
-   DNL of the 20 mismatch samples at tt (model, CI run at commit c2dbafe).
+   DNL of the 20 mismatch samples at tt (model, CI run at commit cb057ea).
 
 .. figure:: model_spectrum.png
 
    Spectrum of a -0.5 dBFS sine near Nyquist at tt, 4096 samples, comparator
-   noise estimated from .noise (model, CI run at commit c2dbafe).
+   noise estimated from .noise (model, CI run at commit cb057ea).
 
 .. figure:: model_agreement.png
 
    Model codes against transistor codes on the 16 DC inputs at tt (CI run at
-   commit c2dbafe).
+   commit cb057ea).
 
 Mismatch and crossings
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Kickback under 10 mismatch samples stays at or below 0.185 LSB, and the DNL
-of 20 samples of the capacitors and the divider at or below 0.48 LSB. The
+Kickback under 10 mismatch samples stays at or below 0.056 LSB, and the DNL
+of 20 samples of the capacitors and the divider at or below 0.49 LSB. The
 16 DC conversions under three transistor-level mismatch samples gave INL of
 0.49 to 0.89 LSB and offsets of -2.6 to +3.2 LSB, run on the design before the
 top-plate trim and the comparator's repair (make dc_codes_mismatch). Each block's shortest bench also ran

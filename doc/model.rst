@@ -170,20 +170,21 @@ of 4096 samples with 2039 cycles at -0.5 dBFS of the 1.0 Vpp span with the noise
 on (SNDR and SFDR). dc_codes runs the same characterisation at its corner and
 converts its 16 inputs on the model with the noise off.
 
-The comparator's kick while it evaluates reaches the plates through VREF1 and
-the groups still on it. With the plates far apart in switched weight, as after
-a large input, the plates move apart by 0.6% of that weight at tt, which shifts
-the last decisions of a +-15/32 V input by about 2 LSB. The kickback deck's
-part on ideal references does not see this, while its part with the drivers
-and the reference buffer attached reads it as 2.8 to 4.6 LSB per decision.
+The comparator's common-mode kick while it evaluates reaches the plates
+through VREF1 and the groups still on it, unequally when the two sides differ
+in switched weight. With the tail on through the conversion and the cascode
+nodes held by the clamps until the latch trips, it is 0.22 to 0.27 mV on the
+plates, and the kickback deck's part with the drivers and the reference buffer
+attached reads 0.045 to 0.062 LSB per decision up to the latch trip (CI run at
+commit cb057ea). The kickback parameter takes the part on ideal references.
 
 Results
 -------
 
 The figures come from the model with parameters characterised on the
 schematic blocks and the extracted comparator and array, at the corner or
-sample named (``signoff sim signoff/sar_adc.toml model --corner tt`` with its 20
-samples, and ``dc_codes`` for the agreement).
+sample named, in the CI run at commit cb057ea (the model bench with its 20
+samples at tt, and ``dc_codes`` for the agreement).
 
 .. list-table::
    :header-rows: 1
@@ -195,24 +196,24 @@ samples, and ``dc_codes`` for the agreement).
      - ff_hot
    * - Worst DNL over 20 mismatch samples
      - 0.7 LSB
-     - 0.27
+     - 0.49
      -
      -
    * - SNDR at -0.5 dBFS near Nyquist
      - 54 dB
-     - 59.1
-     - 59.6
-     - 58.3
+     - 58.9
+     - 59.0
+     - 57.9
    * - SFDR (stretch)
      - 65 dB
-     - 79.2
-     - 77.5
-     - 79.1
+     - 78.2
+     - 75.0
+     - 77.8
    * - Comparator noise, estimated from .noise
      -
-     - 174 uV
-     - 125 uV
-     - 241 uV
+     - 217 uV
+     - 191 uV
+     - 284 uV
    * - Model against transistors on the 16 DC inputs
      - 1 LSB
      - 1

@@ -444,7 +444,9 @@ that follow no change of state: the deck samples for one cycle only, 2 ns
 after the heavy side swaps, and VREF1 is still recovering while the plates
 are held. The same count came from a copy with the tail always on. In the
 CI run at commit c2dbafe the count was 2 at every corner and 2 or 4 in the
-ten mismatch samples at tt. The
+ten mismatch samples at tt; in the CI run at commit cb057ea, with each window
+ended at the latch trip and the comparator's cascode clamps, it was 2 at every
+corner and 4 in nine of the ten samples (2 in the other). The
 macro samples for two cycles after its groups return. kickback_lsb starts at
 the clock edge and leaves that offset out.
 

@@ -30,8 +30,8 @@ schematics with kit devices, junction areas and estimated wire loads. The
 Source column says which blocks a figure rests on; signoff's own table calls
 every row of the macro's configuration "on the schematic" because the
 configuration is of kind models. The figures are those of the whole `signoff
-run` of .ci/run on a clean clone with an empty HOME on 2026-12-24, at commit
-c2dbafe (its spec/values.csv), at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold
+run` of .ci/run on a clean clone with an empty HOME on 2026-12-25, at commit
+cb057ea (its spec/values.csv), at the corners tt (1.2 V, 3.3 V, 27 C), ss_cold
 (1.08 V, 3.0 V, -20 C, worst-case passives) and ff_hot (1.32 V, 3.6 V, 85 C,
 best-case passives).
 
@@ -41,24 +41,24 @@ best-case passives).
 | Gain error against the 1.0 Vpp span (reported) | dc_codes | none | -5.09 % | -5.45 % | -4.69 % | extracted core, schematic rest |
 | Systematic offset (reported) | dc_codes | none | 0 LSB | 0.06 LSB | 0 LSB | extracted core, schematic rest |
 | Model against transistors on the 16 DC codes | dc_codes | 1 LSB | 1 | 1 | 0 | model and transistors |
-| Comparator offset, sigma of 20 mismatch samples, worse of 0.8 and 0.5 V common mode (reported) | comparator_offset | none | 4.32 mV | | | extracted comparator |
-| Kickback, comparator clock to latch trip, worse of ideal references and the reference path | kickback | 0.25 LSB | 0.168 | 0.120 | 0.173 | extracted comparator and array, schematic drivers, buffer and switch |
-| Kickback, worst of 10 mismatch samples | kickback | 0.25 LSB | 0.185 | | | extracted comparator and array, schematic drivers, buffer and switch |
-| Threshold change between the states that decide a major carry and the final decisions beside it (own row) | carry_threshold | 0.25 LSB | 0.020 | 0.221 | 0.021 | extracted comparator and array, schematic drivers, buffer and switch |
-| Worst DNL over 20 mismatch samples | model | 0.7 LSB | 0.48 | | | model |
-| SNDR at -0.5 dBFS near Nyquist | model | 54 dB | 58.91 | 58.89 | 58.05 | model |
-| SFDR at -0.5 dBFS near Nyquist (stretch) | model | 65 dB | 78.35 | 75.22 | 77.36 | model |
+| Comparator offset, sigma of 20 mismatch samples, worse of 0.8 and 0.5 V common mode (reported) | comparator_offset | none | 2.79 mV | | | extracted comparator |
+| Kickback, comparator clock to latch trip, worse of ideal references and the reference path | kickback | 0.25 LSB | 0.056 | 0.045 | 0.062 | extracted comparator and array, schematic drivers, buffer and switch |
+| Kickback, worst of 10 mismatch samples | kickback | 0.25 LSB | 0.056 | | | extracted comparator and array, schematic drivers, buffer and switch |
+| Threshold change between the states that decide a major carry and the final decisions beside it (own row) | carry_threshold | 0.25 LSB | 0.009 | 0.134 | 0.008 | extracted comparator and array, schematic drivers, buffer and switch |
+| Worst DNL over 20 mismatch samples | model | 0.7 LSB | 0.49 | | | model |
+| SNDR at -0.5 dBFS near Nyquist | model | 54 dB | 58.88 | 58.99 | 57.92 | model |
+| SFDR at -0.5 dBFS near Nyquist (stretch) | model | 65 dB | 78.24 | 74.99 | 77.84 | model |
 | Wake-up, PD falling to READY, for PD falling 150 ns before a rising CLKS edge; at other phases READY can come up to one frame (200 ns) later | wakeup | 2 us | 1.560 | 1.560 | 1.560 | extracted core, schematic rest |
 | First READY code against the code 1 us later | wakeup | 1 LSB | 0 | 0 | 0 | extracted core, schematic rest |
-| Power-down current, both rails | pd_current | 5 uA | | | 3.12 | gate-level logic |
+| Power-down current, both rails | pd_current | 5 uA | | | 3.13 | gate-level logic |
 | Power-down nodes that follow their start and reach a gate or port | pd_current | 0 | 0 | 0 | 0 | gate-level logic |
-| Power at 5 MS/s, both rails | power | 1.0 mW | 0.594 | | | gate-level logic |
+| Power at 5 MS/s, both rails | power | 1.0 mW | 0.633 | | | gate-level logic |
 | Codes of the power bench's frames against the ideal transfer | power | 4 LSB | 3 | | | gate-level logic |
 | Reference loop phase margin | opamp_loop | 55 deg | 75.7 | 76.4 | 74.6 | schematic |
 | Bias start-up to 5 % of the final current | bias_startup | 1.0 us | 0.15 | 0.17 | 0.14 | schematic |
 | Bias current error when BIASOK rises (own row) | bias_startup | 0.05 | 0.0018 | 0.0007 | 0.0049 | schematic |
-| Comparator input noise at its pins, estimated from .noise (stretch, missed) | comparator_noise | 200 uV | 214 | 199 | 271 | extracted comparator |
-| Comparator threshold shift after a large decision | comparator_memory | 0.1 LSB | 0.014 | 0.054 | 0.014 | extracted comparator |
+| Comparator input noise at its pins, estimated from .noise (stretch, missed) | comparator_noise | 200 uV | 217 | 191 | 284 | extracted comparator |
+| Comparator threshold shift after a large decision | comparator_memory | 0.1 LSB | 0.006 | 0.030 | 0.006 | extracted comparator |
 | Array span with the trim, extracted comparator as load | cdac_span | 1.03 to 1.06 Vpp | 1.049 | 1.053 | 1.044 | extracted array and comparator |
 | Slowest bottom-plate time constant | cdac_settling | 0.5 ns | 0.24 | 0.31 | 0.23 | extracted array, schematic driver |
 | Slowest bottom-plate time constant at 1.08 V, 3.0 V and 85 C (own row) | cdac_settling | 0.5 ns | 0.34 | 0.40 | 0.29 | extracted array, schematic driver |
@@ -100,14 +100,16 @@ towards VSS before the trip, and the top plates moved about 0.7 LSB
 (doc/failures.rst).
 
 The kickback figure is the largest differential top-plate excursion from the
-comparator clock's rising edge to the latch trip for inputs within 1 LSB of
-threshold, the worse of two parts: the bottom plates on ideal references at
-0.8 and 0.5 V common mode after a decision of either sign (0.0015 to 0.0016
-LSB), and the bottom plates on both cdac_drivers and the reference buffer with
-groups 9 to 5 of one side on VSS, where the comparator's common-mode kick (0.81
-to 0.86 mV on the plates) returns through VREF1 onto the side still on it. The
-second part sets the row. With the dummies' gates on VSS (make
-kickback_dummies, a patched copy, run at commit d258db0) the first part reads
+comparator clock's rising edge to the latch trip, where lp and ln are VDD/2
+apart, for inputs within 1 LSB of threshold, the worse of two parts: the
+bottom plates on ideal references at 0.8 and 0.5 V common mode after a
+decision of either sign (0.0017 to 0.012 LSB), and the bottom plates on both
+cdac_drivers and the reference buffer with groups 9 to 5 of one side on VSS,
+where the comparator's common-mode kick (0.22 to 0.27 mV on the plates up to
+the trip) returns through VREF1 onto the side still on it. The second part
+sets the row. With the dummies' gates on VSS (make kickback_dummies, a patched
+copy, run at commit d258db0, before the clamps and with each window ended
+where lp+ln crossed VDD/2) the first part reads
 0.016, 0.020 and 0.012 LSB at tt, ss_cold and ff_hot and the second 0.102,
 0.078 and 0.116 LSB: the dummies cancel 86 to 93 % of the differential kick
 but double the common-mode kick through their overlaps on the cascode nodes.
@@ -135,7 +137,7 @@ planned 160 fF, so four ring units a side are drawn as a top-plate trim. The
 span, measured with the comparator's tail off as at the sampling instant, is
 then 1.044 to 1.053 Vpp and the gain error about -5 %. The narrowest span
 (1.044 Vpp at ff_hot) leaves 22 mV at each end, room for a 3-sigma comparator
-offset of 13.0 mV.
+offset of 8.4 mV.
 
 Under mismatch (make dc_codes_mismatch, three fixed-seed samples at tt, about
 1030 to 1070 s of CPU each) the 16 DC inputs gave INL of 0.49 to 0.89 LSB and
@@ -171,8 +173,8 @@ codes that the model is compared with.
 |---|---|
 | one 4096-point SNDR record | 0.1 s |
 | one 1024-code DNL ramp | 1.2 to 2.0 s |
-| characterisation at a corner (weights, offset, noise, kickback, memory) | 223 to 235 s |
-| characterisation of a mismatch sample (weights and divider only) | 74 s on average, 1478 s for all 20 |
+| characterisation at a corner (weights, offset, noise, kickback, memory) | 208 to 218 s |
+| characterisation of a mismatch sample (weights and divider only) | 65 s on average, 1308 s for all 20 |
 
 ## Logic
 
@@ -275,7 +277,7 @@ input tracks have no drain wiring within 5 um, and ground verticals beside
 the inputs give both the same neighbours. The 6 x 7.2 um integrating
 capacitors lie over the quad, and the cascode clamps sit beside the
 integrator resets. In the extraction of the comparator sign-off of the CI run
-at commit COMMIT the wiring on INP and INN is 9.3 fF each, on fn and fp 9.8 fF,
+at commit cb057ea the wiring on INP and INN is 9.3 fF each, on fn and fp 9.8 fF,
 on cn and cp 11.9 fF, and each input couples 0.17 fF to the cascode nodes and
 0.01 fF to the integrator nodes.
 
@@ -323,7 +325,7 @@ project's own open items (missed stretch figures, crossing cases, review finds
 not yet mended), each with its reason, which gate nothing. Four planted faults, each a patch applied to a copy, are caught in CI:
 the bias start-up device's gate (bias_startup), an MSB unit of the array on
 group 8's track (LVS of the array), the divider's quarter tap one segment too
-high (sndr, 51.1 to 51.3 dB in the CI run above) and the wake count
+high (sndr, 50.9 to 51.1 dB in the CI run above) and the wake count
 running while BIASOK is low (logic_bench).
 
 In the CI run above comparator, cdac_array and sar_adc ended in SIGNOFF PASS,
@@ -342,24 +344,23 @@ eight cores, so each figure is higher than on a quiet core.
 
 | Bench | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| dc_codes (whole macro, cosimulated logic, then the model's characterisation) | 3.29 us | 1651 s | 1693 s | 1568 s |
-| wakeup (whole macro, cosimulated logic) | 3.0 us | 1145 s | 1177 s | 1101 s |
-| pd_current (whole macro, gate-level logic, three runs) | 3 x 0.5 us | 508 s | 587 s | 540 s |
-| power (whole macro, gate-level logic, reltol 1e-4) | 0.885 us | 1237 s | | |
-| carry_threshold | | 453 s | 604 s | 471 s |
-| model (characterisation and model) | | 227 s | 239 s | 230 s |
-| model, 20 mismatch samples at tt | | 1520 s in all | | |
-| kickback (ideal references and the reference path) | | 207 s | 204 s | 188 s |
-| kickback, 10 mismatch samples at tt | | 1561 s in all | | |
-| cdac_settling (the corner and its 1.08 V, 3.0 V, 85 C case) | | 87 s | 82 s | 82 s |
-| logic_flow (stock flow, two cores) | | about 75 s of wall time | | |
-| other benches, all corners together | | 787 s | | |
+| dc_codes (whole macro, cosimulated logic, then the model's characterisation) | 3.29 us | 1338 s | 1345 s | 1255 s |
+| wakeup (whole macro, cosimulated logic) | 3.0 us | 946 s | 968 s | 883 s |
+| pd_current (whole macro, gate-level logic, three runs) | 3 x 0.5 us | 431 s | 535 s | 439 s |
+| power (whole macro, gate-level logic, reltol 1e-4) | 0.885 us | 1042 s | | |
+| carry_threshold | | 369 s | 413 s | 375 s |
+| model (characterisation and model) | | 208 s | 218 s | 208 s |
+| model, 20 mismatch samples at tt | | 1308 s in all | | |
+| kickback (ideal references and the reference path) | | 116 s | 111 s | 123 s |
+| kickback, 10 mismatch samples at tt | | 1286 s in all | | |
+| cdac_settling (the corner and its 1.08 V, 3.0 V, 85 C case) | | 60 s | 65 s | 64 s |
+| logic_flow (stock flow, two cores) | | about 66 s of wall time | | |
+| other benches, all corners together | | 670 s | | |
 
-That CI run took 3099 s of wall time and 316.5 minutes of CPU (user and
+That CI run took 2487 s of wall time and 257.7 minutes of CPU (user and
 system time of .ci/run and its children). Both miss their aims, 30 minutes of
 wall time on eight cores and 200 minutes of CPU, and on a two-core machine
-the run would take about 158 minutes, past CI's limit of 120 minutes; the miss
-is listed in signoff/pending. Against the run at commit 30e9a43 (2367 s, 206.4
-minutes) the carry_threshold bench at every corner, the kickback deck's
-reference path in every corner and mismatch sample and the longer whole-macro
-runs under a fuller machine added the most; no bench was cut to meet it.
+the run would take about 129 minutes, past CI's limit of 120 minutes; the miss
+is listed in signoff/pending. Against the run at commit c2dbafe (3099 s, 316.5
+minutes) every whole-macro deck took less with the same benches; no bench was
+cut to meet it.
