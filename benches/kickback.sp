@@ -36,7 +36,8 @@ xdut topp topn clk tailen outp outn vdd 0 comparator
 * two delay cells (0.62 ns at ff_hot), and falls as SAMPLE rises, from 200 ohm as the other controls.
 * It is low at time zero, as it is in the macro while the inputs are sampled, so that the operating
 * point has the tail off. With the kit's cells themselves in the deck, the operating point of the
-* reference path does not converge (gmin and source stepping fail).
+* reference path did not converge (gmin and source stepping failed); that was before the shunt below
+* and has not been tried with it.
 rtailen tailenin tailen 200
 xarray topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 0 cdac_array
 

@@ -31,9 +31,9 @@ xcascp fp VDD cp VSS sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=6.36u pd
 * falls faster starves the other's cascode, which gives back the gain that a clamp takes from the
 * integrator. Driven from their own side they took that gain, and the comparator's threshold after
 * a rest moved by 0.19 LSB against the one after a decision (memory bench, tt).
-xclampn cn fp VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=4.36u pd=3.76u $ 0.045 to 0.062 LSB of kick over the corners; 2 um let cn sag to 0.18 LSB at tt (schematic)
+xclampn cn fp VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=4.36u pd=3.76u $ 0.045 to 0.062 LSB of kick over the corners; 2 um, with 2 um latch pmos, let cn sag to 0.18 LSB at tt (schematic)
 xclampp cp fn VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=4.36u pd=3.76u
-xresetn fn CLK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4.76u $ holds fn within about 100 mV of VDD against the static tail current
+xresetn fn CLK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4.76u $ holds fn within 60 mV of VDD against the static tail current (56 and 58 mV at tt and ss_cold, 0.8 V)
 xresetp fp CLK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=5.36u pd=4.76u
 
 * integrating loads

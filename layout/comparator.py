@@ -222,8 +222,8 @@ label(METAL3, "CLK", 12.0, 0)
 ntap = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
 well(12.46, 23.02, 12.7, height=EDGE + 2.35)
 label(METAL1, "VDD", 13.2, 3.0)
-# The cascode clamp sits beside the integrator reset, so that fn and cn reach it over a few
-# micrometres and add little to the integrating capacitance.
+# The cascode clamp sits beside the integrator reset, so that fn and cp (in the mirror image fp and
+# cn) reach it over a few micrometres and add little to the integrating capacitance.
 device("pmos", 14.5, 1.5, "VDD", "fn", "cp", fingers=2)
 vertical("cp", 10.9, [("cp", CP), ("cp", S["cp"])])
 device("pmos", 16.6, 2.0, "VDD", "CLK", "fn", fingers=2)
